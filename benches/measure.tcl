@@ -1,0 +1,317 @@
+# Figures of the kabenv benches, computed from what the ngspice decks print or write
+
+namespace eval measure {}
+
+# name = number lines of a run log
+proc measure::read_figures {path} {
+    if {![file readable $path]} {
+        error "no run log at $path"
+    }
+    set figures [dict create]
+    set handle [open $path r]
+    foreach line [split [read $handle] \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "garbled figure in $path: $line"
+        }
+        dict set figures [string tolower $name] $value
+    }
+    close $handle
+    return $figures
+}
+
+proc measure::need {figures args} {
+    set values {}
+    foreach name $args {
+        if {![dict exists $figures $name]} {
+            error "figure $name is missing"
+        }
+        set value [dict get $figures $name]
+        if {$value ne $value + 0.0 && ![string is double -strict $value]} {
+            error "figure $name is not a number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# columns of an ngspice wrdata file, one list a column
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set handle [open $path r]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $rows] < 2} {
+        error "table $path has fewer than two rows"
+    }
+    set width [llength [lindex $rows 0]]
+    set columns [lrepeat $width {}]
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            error "ragged row in $path: $row"
+        }
+        for {set index 0} {$index < $width} {incr index} {
+            set value [lindex $row $index]
+            if {![string is double -strict $value]} {
+                error "garbled value in $path: $row"
+            }
+            lset columns $index [concat [lindex $columns $index] [list $value]]
+        }
+    }
+    return $columns
+}
+
+proc measure::db {ratio} {
+    if {$ratio <= 0} {
+        error "ratio $ratio has no decibel value"
+    }
+    return [expr {20.0 * log10($ratio)}]
+}
+
+# least-squares line, returns slope and intercept
+proc measure::linefit {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "a line fit needs two or more pairs"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {abs($denominator) < 1e-30} {
+        error "a line fit needs two distinct x values"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    return [list $slope $intercept]
+}
+
+# largest residual of a dB-dB line fit over inputs from low to high
+proc measure::conformance {inputs outputs low high} {
+    set xs {}; set ys {}
+    foreach input $inputs output $outputs {
+        if {$input >= $low * 0.999 && $input <= $high * 1.001} {
+            lappend xs [db $input]
+            lappend ys [db $output]
+        }
+    }
+    if {[llength $xs] < 3} {
+        error "conformance needs three or more points from $low to $high"
+    }
+    lassign [linefit $xs $ys] slope intercept
+    set worst 0.0
+    foreach x $xs y $ys {
+        set residual [expr {abs($y - ($slope * $x + $intercept))}]
+        if {$residual > $worst} {
+            set worst $residual
+        }
+    }
+    return $worst
+}
+
+# crossing of lines fitted to the two arms of a V, and the width of its dead zone
+proc measure::vertex {inputs outputs low high} {
+    set leftx {}; set lefty {}; set rightx {}; set righty {}
+    foreach x $inputs y $outputs {
+        if {$x >= $low && $x <= $high} {
+            lappend rightx $x; lappend righty $y
+        } elseif {$x <= -$low && $x >= -$high} {
+            lappend leftx $x; lappend lefty $y
+        }
+    }
+    lassign [linefit $rightx $righty] rslope rintercept
+    lassign [linefit $leftx $lefty] lslope lintercept
+    if {$rslope <= 0 || $lslope >= 0} {
+        error "the arms do not form a V"
+    }
+    set crossing [expr {($lintercept - $rintercept) / ($rslope - $lslope)}]
+    set floor [expr {$rslope * $crossing + $rintercept}]
+
+    # dead zone: where the output lies above the V by over a tenth of its arm at the lower fit bound
+    set margin [expr {0.1 * $rslope * $low}]
+    set first {}; set last {}
+    foreach x $inputs y $outputs {
+        set model [expr {max($rslope * $x + $rintercept, $lslope * $x + $lintercept)}]
+        if {abs($y - $model) > $margin && abs($x - $crossing) < $low} {
+            if {$first eq ""} {set first $x}
+            set last $x
+        }
+    }
+    set width [expr {$first eq "" ? 0.0 : $last - $first}]
+    return [list $crossing $width $floor]
+}
+
+# mean and peak to peak of a waveform over a window
+proc measure::window {times values start stop} {
+    set sum 0.0; set span 0.0; set low Inf; set high -Inf
+    set previoustime {}; set previousvalue {}
+    foreach t $times v $values {
+        if {$previoustime ne "" && $t > $start && $previoustime < $stop} {
+            set a [expr {max($previoustime, $start)}]
+            set b [expr {min($t, $stop)}]
+            set sum [expr {$sum + 0.5 * ($previousvalue + $v) * ($b - $a)}]
+            set span [expr {$span + $b - $a}]
+        }
+        if {$t >= $start && $t <= $stop} {
+            set low [expr {min($low, $v)}]
+            set high [expr {max($high, $v)}]
+        }
+        set previoustime $t; set previousvalue $v
+    }
+    if {$span <= 0 || $high == -Inf} {
+        error "no samples from $start to $stop"
+    }
+    return [list [expr {$sum / $span}] [expr {$high - $low}]]
+}
+
+# first time after start at which the waveform crosses level in the given direction
+proc measure::crossing {times values level direction start} {
+    set previoustime {}; set previousvalue {}
+    foreach t $times v $values {
+        if {$previoustime ne "" && $t > $start} {
+            set up [expr {$previousvalue < $level && $v >= $level}]
+            set down [expr {$previousvalue > $level && $v <= $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                return [expr {$previoustime + ($level - $previousvalue) * ($t - $previoustime) / ($v - $previousvalue)}]
+            }
+        }
+        set previoustime $t; set previousvalue $v
+    }
+    error "no $direction through $level after $start"
+}
+
+# 10 to 90 % transition time from level from to level to, after start
+proc measure::transition {times values from to start} {
+    set swing [expr {$to - $from}]
+    if {$swing == 0} {
+        error "a transition needs two different levels"
+    }
+    set direction [expr {$swing > 0 ? "rise" : "fall"}]
+    set early [crossing $times $values [expr {$from + 0.1 * $swing}] $direction $start]
+    set late [crossing $times $values [expr {$from + 0.9 * $swing}] $direction $start]
+    return [expr {$late - $early}]
+}
+
+# overshoot past the final level after start, as a share of the swing
+proc measure::overshoot {times values from to start} {
+    set swing [expr {$to - $from}]
+    set peak $from
+    foreach t $times v $values {
+        if {$t >= $start} {
+            set peak [expr {$swing > 0 ? max($peak, $v) : min($peak, $v)}]
+        }
+    }
+    return [expr {max(0.0, 100.0 * ($peak - $to) / $swing)}]
+}
+
+# time from start after which value less base stays within band_db of final less base
+proc measure::settle {times values base final band_db start} {
+    set target [expr {$final - $base}]
+    if {$target <= 0} {
+        error "the settled output is not above the baseline"
+    }
+    set low [expr {$target * pow(10.0, -$band_db / 20.0)}]
+    set high [expr {$target * pow(10.0, $band_db / 20.0)}]
+    set last $start
+    foreach t $times v $values {
+        set signal [expr {$v - $base}]
+        if {$t >= $start && ($signal < $low || $signal > $high)} {
+            set last $t
+        }
+    }
+    if {$last >= [lindex $times end]} {
+        error "the output never settles within $band_db dB"
+    }
+    return [expr {$last - $start}]
+}
+
+# loop gain from the two runs of a Tian probe, as real and imaginary lists
+proc measure::tian {ivr ivi vxr vxi iir iii vir vii} {
+    # T = -1 / (1 - 1 / (2 (A D - B C) + B + C)), A = i(V) and B = v(x) with the voltage
+    # injected, C = i(V) and D = v(x) with the current injected
+    set gains {}
+    foreach ar $ivr ai $ivi br $vxr bi $vxi cr $iir ci $iii dr $vir di $vii {
+        set adr [expr {$ar * $dr - $ai * $di}]; set adi [expr {$ar * $di + $ai * $dr}]
+        set bcr [expr {$br * $cr - $bi * $ci}]; set bci [expr {$br * $ci + $bi * $cr}]
+        set sr [expr {2.0 * ($adr - $bcr) + $br + $cr}]
+        set si [expr {2.0 * ($adi - $bci) + $bi + $ci}]
+        set magnitude [expr {$sr * $sr + $si * $si}]
+        # 1 - 1/s
+        set ur [expr {1.0 - $sr / $magnitude}]
+        set ui [expr {$si / $magnitude}]
+        set um [expr {$ur * $ur + $ui * $ui}]
+        lappend gains [list [expr {-$ur / $um}] [expr {$ui / $um}]]
+    }
+    return $gains
+}
+
+# phase margin in degrees of a loop gain sampled at rising frequencies, with the phase
+# unwrapped from the first sample, where a negative-feedback loop gain is near 0 degrees
+proc measure::phase_margin {frequencies gains} {
+    set pi [expr {acos(-1.0)}]
+    set previous {}
+    set unwrapped 0.0
+    foreach f $frequencies gain $gains {
+        lassign $gain re im
+        set magnitude [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re)}]
+        if {$previous eq ""} {
+            set unwrapped $phase
+        } else {
+            lassign $previous pf pm pphase punwrapped
+            set step [expr {$phase - $pphase}]
+            if {$step > $pi} {set step [expr {$step - 2 * $pi}]}
+            if {$step < -$pi} {set step [expr {$step + 2 * $pi}]}
+            set unwrapped [expr {$punwrapped + $step}]
+            if {$pm >= 1.0 && $magnitude < 1.0} {
+                set share [expr {log($pm) / (log($pm) - log($magnitude))}]
+                set crossing [expr {$punwrapped + $share * $step}]
+                return [expr {180.0 + $crossing * 180.0 / $pi}]
+            }
+        }
+        set previous [list $f $magnitude $phase $unwrapped]
+    }
+    error "the loop gain never falls through unity"
+}
+
+# last time after start at which a waveform lies more than fraction away from final
+proc measure::last_outside {times values final fraction start} {
+    set last $start
+    foreach t $times v $values {
+        if {$t >= $start && abs($v / $final - 1.0) > $fraction} {
+            set last $t
+        }
+    }
+    if {$last >= [lindex $times end]} {
+        error "the waveform is still outside the band at its end"
+    }
+    return [expr {$last - $start}]
+}
+
+# -3 dB carrier frequency from output ratios against 10 MHz, by interpolation in log f and dB
+# Where no run falls 3 dB, the highest frequency run is returned as a lower bound, with a note.
+proc measure::bandwidth {frequencies ratios} {
+    set previousf 10.0; set previousdb 0.0
+    foreach f $frequencies ratio $ratios {
+        if {$ratio <= 0} {
+            set level -100.0
+        } else {
+            set level [db $ratio]
+        }
+        if {$level <= -3.0} {
+            set share [expr {(-3.0 - $previousdb) / ($level - $previousdb)}]
+            return [expr {pow(10.0, log10($previousf) + $share * (log10($f) - log10($previousf)))}]
+        }
+        set previousf $f; set previousdb $level
+    }
+    puts "note: no run fell 3 dB, f3db_mhz is a lower bound"
+    return $previousf
+}

@@ -1,0 +1,229 @@
+# Known-answer tests of the bench measurement code: tclsh tests/test_measure.tcl
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches measure.tcl]
+source [file join $root benches post.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name script expected {tolerance 0}} {
+    global passed failed
+    if {[catch {uplevel 1 $script} value]} {
+        puts "FAIL $name: error: $value"
+        incr failed
+        return
+    }
+    if {$tolerance == 0 ? $value ne $expected : abs($value - $expected) > $tolerance} {
+        puts "FAIL $name: got $value, expected $expected"
+        incr failed
+    } else {
+        puts "ok   $name"
+        incr passed
+    }
+}
+
+proc fails {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
+        puts "ok   $name"
+        incr passed
+    } else {
+        puts "FAIL $name: expected an error like '$pattern', got '$message'"
+        incr failed
+    }
+}
+
+proc scratch {} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] kabenv_test_[pid]_[clock clicks]]
+    file mkdir $folder
+    return $folder
+}
+
+proc write {folder name text} {
+    set handle [open [file join $folder $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc table {folder name times values} {
+    set lines {}
+    foreach t $times v $values {
+        lappend lines [format "%.9e %.9e" $t $v]
+    }
+    write $folder $name [join $lines \n]
+}
+
+# run logs
+set folder [scratch]
+write $folder run.log "Circuit: flat\nbase_mean = 0.25\nm10_mean = 4.5e-01\nnoise line = here\n"
+check "read figures" {dict get [measure::read_figures [file join $folder run.log]] m10_mean} 4.5e-01
+write $folder bad.log "base_mean = 0.25\nm10_mean = nan(x)\n"
+fails "garbled figure fails" {measure::read_figures [file join $folder bad.log]} "garbled figure*"
+fails "missing log fails" {measure::read_figures [file join $folder none.log]} "no run log*"
+fails "missing figure fails" {measure::need [dict create a 1] a b} "figure b is missing"
+write $folder ragged.txt "1 2\n3\n"
+fails "ragged table fails" {measure::read_table [file join $folder ragged.txt]} "ragged row*"
+write $folder text.txt "1 2\n3 x\n"
+fails "garbled table fails" {measure::read_table [file join $folder text.txt]} "garbled value*"
+
+# line fits
+check "slope" {lindex [measure::linefit {1 2 3 4} {3 5 7 9}] 0} 2.0 1e-12
+check "intercept" {lindex [measure::linefit {1 2 3 4} {3 5 7 9}] 1} 1.0 1e-12
+check "falling slope keeps its sign" {lindex [measure::linefit {1 2 3} {6 4 2}] 0} -2.0 1e-12
+fails "one point fails" {measure::linefit {1} {2}} "*two or more*"
+
+# dB-dB conformance: errors of +e -e -e +e on log-spaced points leave the fit unchanged
+set inputs {0.02 0.04 0.08 0.16}
+set outputs {}
+foreach input $inputs error {0.4 -0.4 -0.4 0.4} {
+    lappend outputs [expr {2.0 * $input * pow(10.0, $error / 20.0)}]
+}
+check "conformance residual" {measure::conformance $inputs $outputs 0.02 0.16} 0.4 1e-9
+check "conformance of a line" {measure::conformance $inputs {0.04 0.08 0.16 0.32} 0.02 0.16} 0.0 1e-9
+fails "conformance of a negative output fails" {measure::conformance $inputs {0.04 -0.01 0.16 0.32} 0.02 0.16} "*no decibel*"
+
+# V vertex: offsets of either sign, and unequal arms in both orders
+proc vee {offset left right floor} {
+    set xs {}; set ys {}
+    for {set step -100} {$step <= 100} {incr step} {
+        set x [expr {$step * 0.001}]
+        lappend xs $x
+        lappend ys [expr {max($floor, $x > $offset ? $right * ($x - $offset) : $left * ($offset - $x))}]
+    }
+    return [list $xs $ys]
+}
+lassign [vee 0.003 2e-3 2e-3 0] xs ys
+check "vertex at +3 mV" {lindex [measure::vertex $xs $ys 0.02 0.06] 0} 0.003 1e-9
+lassign [vee -0.002 2e-3 2e-3 0] xs ys
+check "vertex at -2 mV" {lindex [measure::vertex $xs $ys 0.02 0.06] 0} -0.002 1e-9
+lassign [vee 0.001 3e-3 1e-3 0] xs ys
+check "vertex with a steep left arm" {lindex [measure::vertex $xs $ys 0.02 0.06] 0} 0.001 1e-9
+lassign [vee 0.001 1e-3 3e-3 0] xs ys
+check "vertex with a steep right arm" {lindex [measure::vertex $xs $ys 0.02 0.06] 0} 0.001 1e-9
+lassign [vee 0 2e-3 2e-3 0] xs ys
+check "no dead zone" {lindex [measure::vertex $xs $ys 0.02 0.06] 1} 0.0 1e-12
+# a floor of 10 uA on 2 mA/V arms lifts the V by over the 4 uA margin inside |x| < 3 mV
+lassign [vee 0 2e-3 2e-3 1e-5] xs ys
+check "dead zone width" {lindex [measure::vertex $xs $ys 0.02 0.06] 1} 0.004 1e-9
+fails "no V fails" {measure::vertex {-0.05 -0.03 0.03 0.05} {1 2 3 4} 0.02 0.06} "*do not form a V*"
+
+# windows of a sine on an offset
+set times {}; set values {}
+for {set index 0} {$index <= 2000} {incr index} {
+    set t [expr {$index * 1e-9}]
+    lappend times $t
+    lappend values [expr {0.3 + 0.01 * sin(2 * acos(-1) * 10e6 * $t)}]
+}
+check "window mean" {lindex [measure::window $times $values 0 1e-6] 0} 0.3 1e-6
+check "window peak to peak" {lindex [measure::window $times $values 0 1e-6] 1} 0.02 1e-5
+fails "empty window fails" {measure::window $times $values 3e-6 4e-6} "no samples*"
+
+# transitions of a first-order step: 10 to 90 % takes tau ln 9
+set tau 100e-9
+set times {}; set rising {}; set falling {}
+for {set index 0} {$index <= 4000} {incr index} {
+    set t [expr {$index * 1e-9}]
+    lappend times $t
+    set edge [expr {$t < 1e-6 ? 0.0 : 1.0 - exp(-($t - 1e-6) / $tau)}]
+    lappend rising [expr {0.1 + 0.2 * $edge}]
+    lappend falling [expr {0.3 - 0.2 * $edge}]
+}
+check "rise time" {measure::transition $times $rising 0.1 0.3 0.9e-6} [expr {$tau * log(9.0)}] 1e-9
+check "fall time" {measure::transition $times $falling 0.3 0.1 0.9e-6} [expr {$tau * log(9.0)}] 1e-9
+fails "no transition fails" {measure::transition $times $rising 0.3 0.5 0.9e-6} "no rise*"
+check "settle within 1 dB" {measure::settle $times $rising 0.1 0.3 1.0 1e-6} [expr {$tau * log(1.0 / (1.0 - pow(10, -1 / 20.0)))}] 2e-9
+fails "settle needs an output above baseline" {measure::settle $times $rising 0.3 0.2 1.0 1e-6} "*not above*"
+check "last outside 10 %" {measure::last_outside $times $rising 0.3 0.1 1e-6} [expr {$tau * log(0.2 / 0.03)}] 2e-9
+
+# overshoot of 5 %
+set ringing {}
+foreach t $times {
+    lappend ringing [expr {$t < 2e-6 ? 0.1 : ($t < 2.2e-6 ? 0.31 : 0.3)}]
+}
+check "overshoot" {measure::overshoot $times $ringing 0.1 0.3 1e-6} 5.0 1e-9
+
+# bandwidth by interpolation in log frequency and dB
+check "bandwidth between runs" {measure::bandwidth {700 900 1200} {0.9 0.6 0.4}} \
+    [expr {pow(10, log10(700) + (-3 - 20 * log10(0.9)) / (20 * log10(0.6) - 20 * log10(0.9)) * (log10(900) - log10(700)))}] 1e-6
+check "bandwidth below the first run" {measure::bandwidth {700 900} {0.5 0.4}} \
+    [expr {pow(10, 1 + (-3.0) / (20 * log10(0.5)) * (log10(700) - 1))}] 1e-6
+
+# worst-of figures pick the worse in either order
+set flat [dict create base_mean 0.2 m10_mean 0.4 m10_pp 0.008 m450_mean 0.38 m450_pp 0.002 m10nl_mean 0.4 m10nl_pp 0.012]
+check "flat gain" {dict get [post::flat . $flat] gain_vv} 1.8 1e-9
+check "flat ratio" {dict get [post::flat . $flat] ratio_db} [expr {20 * log10(0.18 / 0.2)}] 1e-9
+check "flat ripple worst at 10 MHz" {dict get [post::flat . $flat] ripple_pct} 4.0 1e-9
+dict set flat m10_pp 0.001
+dict set flat m450_pp 0.0054
+check "flat ripple worst at 450 MHz" {dict get [post::flat . $flat] ripple_pct} 3.0 1e-9
+check "flat ripple with no load" {dict get [post::flat . $flat] ripple_noload_pct} 6.0 1e-9
+dict set flat m450_mean 0.15
+fails "flat output below baseline fails" {post::flat . $flat} "*not above the baseline*"
+check "pd worst with EN high" {dict get [post::pd . [dict create idd_en_high -2e-6 idd_en_low -1e-6]] idd_ua} 2.0 1e-9
+check "pd worst with EN low" {dict get [post::pd . [dict create idd_en_high -1e-6 idd_en_low -3e-6]] idd_ua} 3.0 1e-9
+check "power worst with a carrier" {dict get [post::power . [dict create idle_idd -2e-3 idle_vdd 1.8 full_idd -3e-3 full_vdd 1.8]] active_mw} 5.4 1e-9
+check "power worst idle" {dict get [post::power . [dict create idle_idd -3e-3 idle_vdd 1.8 full_idd -2e-3 full_vdd 1.8]] active_mw} 5.4 1e-9
+check "quiet in mV" {dict get [post::quiet . [dict create otap_pp 2e-4 otan_pp 3e-4 diff_pp 1e-4 kick_pp 0.02]] ota_pp_mv} 0.3 1e-9
+fails "quiet without a kick fails" {post::quiet . [dict create otap_pp 0 otan_pp 0 diff_pp 0 kick_pp 0]} "*kick did not reach*"
+
+check "headroom smallest margin" {dict get [post::headroom . [dict create margin_xm1p 120 margin_xm4p -15 margin_xm6p 40]] min_margin_mv} -15
+check "headroom smallest margin, other order" {dict get [post::headroom . [dict create margin_xm4p 40 margin_xm6p 12 margin_xm1p 120]] min_margin_mv} 12
+fails "headroom with no margins fails" {post::headroom . [dict create base 1]} "no margins*"
+
+# step: the worse pair of levels in either file order
+foreach {first second} {100 160 160 100} {
+    set folder [scratch]
+    foreach name [list $first $second] tau [list 100e-9 200e-9] {
+        set values {}; set times {}
+        for {set index 0} {$index <= 4500} {incr index} {
+            set t [expr {$index * 1e-9}]
+            lappend times $t
+            if {$t < 1e-6} {
+                set v 0.3
+            } elseif {$t < 3.5e-6} {
+                set v [expr {0.1 + 0.2 * exp(-($t - 1e-6) / $tau)}]
+            } else {
+                set v [expr {0.3 - 0.2 * exp(-($t - 3.5e-6) / ($tau / 2))}]
+            }
+            lappend values $v
+        }
+        table $folder step_$name.txt $times $values
+    }
+    check "step fall worst ($first first)" {dict get [post::step $folder {}] fall_us} [expr {0.2 * log(9.0)}] 2e-3
+    check "step rise worst ($first first)" {dict get [post::step $folder {}] rise_us} [expr {0.1 * log(9.0)}] 2e-3
+}
+fails "step without its tables fails" {post::step [scratch] {}} "no table*"
+
+# Tian probe on a two-pole loop of known phase margin, simulated in ngspice
+proc tian_case {capacitance} {
+    set folder [scratch]
+    set handle [open [file join $::root tests cases tian_two_pole.sp] r]
+    set deck [string map [list "cp2=0.1p" "cp2=$capacitance"] [read $handle]]
+    close $handle
+    write $folder tian.sp $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b tian.sp 2>@1} output]
+    cd $here
+    if {$status && ![file exists [file join $folder cmfb_current.txt]]} {
+        error "ngspice failed: [string range $output 0 200]"
+    }
+    return [dict get [post::cmfb $folder {}] pm_deg]
+}
+proc expected_margin {p1 p2} {
+    set low 1.0; set high 1e12
+    for {set step 0} {$step < 200} {incr step} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {100.0 / hypot(1, $f / $p1) / hypot(1, $f / $p2)}]
+        if {$magnitude > 1} {set low $f} else {set high $f}
+    }
+    return [expr {180.0 - (atan($f / $p1) + atan($f / $p2)) * 180.0 / acos(-1)}]
+}
+set pole1 [expr {1.0 / (2 * acos(-1) * 100e3 * 1e-12)}]
+check "Tian margin, far second pole" {tian_case 0.1p} [expected_margin $pole1 [expr {1.0 / (2 * acos(-1) * 1e3 * 0.1e-12)}]] 0.5
+check "Tian margin, near second pole" {tian_case 10p} [expected_margin $pole1 [expr {1.0 / (2 * acos(-1) * 1e3 * 10e-12)}]] 0.5
+fails "loop gain below unity fails" {measure::phase_margin {1 2} {{0.5 0} {0.4 0}}} "*never falls*"
+
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
