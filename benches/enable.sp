@@ -1,16 +1,18 @@
 * enable: settling from power-down with a 100 MHz carrier present
 .include cells/kabenv.spice
 
-.param amplitude=0 coupling=1m
+.param amplitude=0 coupling=1m ground=1g
 Vdd vdd 0 {vdd}
 Xdut vdd 0 inp inn en pd out kabenv
 Cload out 0 2p
 
-* 100 ohm floating differential source; the series caps are shorted except in the AC-coupled run
-Vs sp sn dc 0 sin(0 {amplitude} 100e6)
+* 100 ohm differential source in two halves; floating, with the series caps shorted, except in
+* the AC-coupled run, where its midpoint is grounded and the caps are charged through the input bias
+Vsp sp sm dc 0 sin(0 {amplitude / 2} 100e6)
+Vsn sm sn dc 0 sin(0 {amplitude / 2} 100e6)
+Rmid sm 0 {ground}
 Rsp sp sp2 50
 Rsn sn sn2 50
-Rfloat sn 0 1g
 Ccp sp2 inp 100p
 Ccn sn2 inn 100p
 Rcp sp2 inp {coupling}
@@ -56,6 +58,7 @@ reset
 * AC-coupled source: 100 pF a side, discharged while PD is high
 alterparam amplitude=0.1
 alterparam coupling=1t
+alterparam ground=1m
 reset
 tran 100p 4.2u
 linearize v(out)

@@ -80,9 +80,14 @@ proc post::enable {folder figures} {
         set final [lindex [measure::window $times $values 4.0e-6 4.2e-6] 0]
         set worst [expr {max($worst, [measure::settle $times $values $base $final 1.0 0.2e-6])}]
     }
+    # An AC-coupled run that has not settled by the end of its window gets the window
+    # length as a lower bound, so its own row fails without voiding the figure above.
     lassign [table $folder enable_ac.txt] times values
     set final [lindex [measure::window $times $values 4.0e-6 4.2e-6] 0]
-    set coupled [measure::settle $times $values $base $final 1.0 0.2e-6]
+    if {[catch {measure::settle $times $values $base $final 1.0 0.2e-6} coupled]} {
+        puts "note: AC-coupled run not settled ($coupled), settle_ac_us is a lower bound"
+        set coupled [expr {[lindex $times end] - 0.2e-6}]
+    }
     return [dict create settle_us [expr {1e6 * $worst}] settle_ac_us [expr {1e6 * $coupled}]]
 }
 
