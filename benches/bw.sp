@@ -27,6 +27,12 @@ meas tran f10_mean avg v(out) from=1.1u to=1.2u
 echo "f10_mean = $&f10_mean"
 reset
 
+alter @vs[sin] = [ 0 0.1 450e6 ]
+tran 20p 1.2u 0 20p
+meas tran f450_mean avg v(out) from=1.1u to=1.2u
+echo "f450_mean = $&f450_mean"
+reset
+
 alter @vs[sin] = [ 0 0.1 700e6 ]
 tran 15p 1.2u 0 15p
 meas tran f700_mean avg v(out) from=1.1u to=1.2u

@@ -253,8 +253,10 @@ proc measure::tian {ivr ivi vxr vxi iir iii vir vii} {
     return $gains
 }
 
-# phase margin in degrees of a loop gain sampled at rising frequencies, with the phase
-# unwrapped from the first sample, where a negative-feedback loop gain is near 0 degrees
+# phase margin in degrees of a loop gain sampled at rising frequencies. The phase is
+# unwrapped from the first sample, taken in (-360, 0], so a negative-feedback loop starts
+# near 0 degrees and a positive-feedback one near -180, which gives a margin near 0 or below.
+# A loop whose gain stays under unity at every frequency regulates nothing: margin 0, with a note.
 proc measure::phase_margin {frequencies gains} {
     set pi [expr {acos(-1.0)}]
     set previous {}
@@ -264,7 +266,10 @@ proc measure::phase_margin {frequencies gains} {
         set magnitude [expr {hypot($re, $im)}]
         set phase [expr {atan2($im, $re)}]
         if {$previous eq ""} {
-            set unwrapped $phase
+            set unwrapped [expr {$phase > 1e-9 ? $phase - 2 * $pi : $phase}]
+            if {$magnitude < 1.0} {
+                set below 1
+            }
         } else {
             lassign $previous pf pm pphase punwrapped
             set step [expr {$phase - $pphase}]
@@ -276,8 +281,15 @@ proc measure::phase_margin {frequencies gains} {
                 set crossing [expr {$punwrapped + $share * $step}]
                 return [expr {180.0 + $crossing * 180.0 / $pi}]
             }
+            if {$magnitude >= 1.0} {
+                unset -nocomplain below
+            }
         }
         set previous [list $f $magnitude $phase $unwrapped]
+    }
+    if {[info exists below]} {
+        puts "note: loop gain under unity at every frequency, so the loop does not regulate"
+        return 0.0
     }
     error "the loop gain never falls through unity"
 }

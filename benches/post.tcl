@@ -151,7 +151,7 @@ proc post::bw {folder figures} {
     lassign [measure::need $figures base_mean f10_mean] base f10
     set reference [expr {$f10 - $base}]
     set frequencies {}; set ratios {}
-    foreach f {700 900 1200} {
+    foreach f {450 700 900 1200} {
         lassign [measure::need $figures f${f}_mean] value
         lappend frequencies $f
         lappend ratios [expr {($value - $base) / $reference}]

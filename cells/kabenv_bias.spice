@@ -61,9 +61,9 @@ XCdec VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF decoupling
 
 * VRB replica of one rectifier input finger at 20 uA over its poly degeneration
 XRsrc VRB vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 uA
-XRin VRB VRB rb_mid VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ one pair finger
-XRdeg1 rb_mid rb_low VSS sky130_fd_pr__res_high_po w=1 l=8.06 $ two degeneration units in series
-XRdeg2 rb_low VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06 $ two degeneration units in series
+XRin VRB VRB rb_mid VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.3 nf=1 ad=1.6 as=1.6 pd=12.58 ps=12.58 $ one pair finger
+XRdeg1 rb_mid rb_low VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ two degeneration units in series
+XRdeg2 rb_low VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ two degeneration units in series
 XRdec VRB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF decoupling
 
 * VCMO at half the supply

@@ -24,20 +24,20 @@ XMdegn SN VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd
 * gyrator-C load, positive half
 XM4p BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.12 as=4.16 pd=27.24 ps=33.62 $ CS device and mirror input, 250 uA at 0.2 V overdrive
 XM5p VDD GP AP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ follower, wide for a small VGS
-XMwp GP VSS SHP VDD sky130_fd_pr__pfet_01v8 w=1 l=1.75 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode Rw, sets the zero with the follower gate
+XMwp GP VSS SHP VDD sky130_fd_pr__pfet_01v8 w=1 l=1.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode Rw, sets the zero with the follower gate
 XRupp VDD SHP VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm level shift, half of VSD4 onto the follower gate
 XRshp SHP BP VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm, matched to the top
-XCgp BP VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF gyrator C, flat to 450 MHz with Rw
+XCgp BP VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF gyrator C, flat to 450 MHz with Rw
 XM5sp AP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA follower sink
 XMaoffp AP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down clamp
 
 * gyrator-C load, negative half
 XM4n BN AN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.12 as=4.16 pd=27.24 ps=33.62 $ CS device and mirror input, 250 uA at 0.2 V overdrive
 XM5n VDD GN AN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ follower, wide for a small VGS
-XMwn GN VSS SHN VDD sky130_fd_pr__pfet_01v8 w=1 l=1.75 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode Rw, sets the zero with the follower gate
+XMwn GN VSS SHN VDD sky130_fd_pr__pfet_01v8 w=1 l=1.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode Rw, sets the zero with the follower gate
 XRupn VDD SHN VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm level shift, half of VSD4 onto the follower gate
 XRshn SHN BN VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm, matched to the top
-XCgn BN VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF gyrator C
+XCgn BN VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF gyrator C
 XM5sn AN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA follower sink
 XMaoffn AN ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down clamp
 
@@ -57,12 +57,12 @@ XMrd RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.5
 XMrdoff RD ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down clamp
 XMsfp OUTP RD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.48 $ 4x the replica diode, 80 % of the output current
 XMsfn OUTN RD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.48 $ 4x the replica diode
-XMscp OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 1:2 from CMC, trims the last 20 %
-XMscn OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 1:2 from CMC
+XMscp OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 from CMC, trims the last 20 %
+XMscn OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 from CMC
 
 * split load R_L, midpoint is the CM sense
-XRlp OUTP CMS VSS sky130_fd_pr__res_high_po w=0.69 l=16 $ 7.5 kOhm half load, 3 V/V
-XRln CMS OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=16 $ 7.5 kOhm half load, 3 V/V
+XRlp OUTP CMS VSS sky130_fd_pr__res_high_po w=0.69 l=11 $ 5.2 kOhm half load, 2.7 V/V
+XRln CMS OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=11 $ 5.2 kOhm half load, 2.7 V/V
 
 * CMFB amplifier
 XMca CA CMI CT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ sense side, wide for a low VGS

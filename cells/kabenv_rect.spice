@@ -3,34 +3,35 @@
 .subckt kabenv_rect VDD VSS INP INN IOUT IBIAS ENA ENA_B
 
 * input pair
-XMpair_p drain_p INP source_p VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=10 ad=4.64 as=5.568 pd=2.9 ps=16.28 $ 180 uA, ten fingers of the VRB replica finger
-XMpair_n drain_n INN source_n VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=10 ad=4.64 as=5.568 pd=2.9 ps=16.28 $ 180 uA, ten fingers of the VRB replica finger
+* The pair threshold spread dominates the offset, so the pair is sized up to the
+* input capacitance limit. L=0.3 also avoids the extra spread of minimum length.
+XMpair_p drain_p INP source_p VSS sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=8 ad=6.38 as=7.975 pd=2.32 ps=13.9 $ eight fingers of the VRB replica finger
+XMpair_n drain_n INN source_n VSS sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=8 ad=6.38 as=7.975 pd=2.32 ps=13.9 $ eight fingers of the VRB replica finger
 
-* degeneration, 600 ohm a side from five 3 kOhm units
-XRdegen_p1 source_p VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
-XRdegen_p2 source_p VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
-XRdegen_p3 source_p VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
-XRdegen_p4 source_p VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
-XRdegen_p5 source_p VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
-XRdegen_n1 source_n VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
-XRdegen_n2 source_n VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
-XRdegen_n3 source_n VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
-XRdegen_n4 source_n VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
-XRdegen_n5 source_n VSS VSS sky130_fd_pr__res_high_po w=1 l=8.06
+* degeneration, 600 ohm a side from four 2.4 kOhm units
+* Wide units keep the head spread of the poly resistor small.
+XRdegen_p1 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
+XRdegen_p2 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
+XRdegen_p3 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
+XRdegen_p4 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
+XRdegen_n1 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
+XRdegen_n2 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
+XRdegen_n3 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
+XRdegen_n4 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
 
-* DC sources
-XMsource_p drain_p pgate top_p VDD sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=10 ad=7.25 as=8.7 pd=2.9 ps=23.48 $ 10x the pgate diode
-XMsource_n drain_n pgate top_n VDD sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=10 ad=7.25 as=8.7 pd=2.9 ps=23.48 $ 10x the pgate diode
-XMdiode pgate pgate top_d VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 15 uA leg
-XRtop_p1 VDD top_p VSS sky130_fd_pr__res_high_po w=1 l=5.2
-XRtop_p2 VDD top_p VSS sky130_fd_pr__res_high_po w=1 l=5.2
-XRtop_n1 VDD top_n VSS sky130_fd_pr__res_high_po w=1 l=5.2
-XRtop_n2 VDD top_n VSS sky130_fd_pr__res_high_po w=1 l=5.2
-XRtop_d1 VDD top_d1 VSS sky130_fd_pr__res_high_po w=1 l=5.2
-XRtop_d2 top_d1 top_d2 VSS sky130_fd_pr__res_high_po w=1 l=5.2
-XRtop_d3 top_d2 top_d3 VSS sky130_fd_pr__res_high_po w=1 l=5.2
-XRtop_d4 top_d3 top_d4 VSS sky130_fd_pr__res_high_po w=1 l=5.2
-XRtop_d5 top_d4 top_d VSS sky130_fd_pr__res_high_po w=1 l=5.2
+* DC sources, 1.6 kOhm a side
+XMsource_p drain_p pgate top_p VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48 $ 10x the pgate diode, area for matching
+XMsource_n drain_n pgate top_n VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48 $ 10x the pgate diode, area for matching
+XMdiode pgate pgate top_d VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the sources
+XRtop_p1 VDD top_p VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
+XRtop_p2 VDD top_p VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
+XRtop_n1 VDD top_n VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
+XRtop_n2 VDD top_n VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
+XRtop_d1 VDD top_d1 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
+XRtop_d2 top_d1 top_d2 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
+XRtop_d3 top_d2 top_d3 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
+XRtop_d4 top_d3 top_d4 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
+XRtop_d5 top_d4 top_d VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
 
 * drain hold amplifiers
 * The PMOS gain stage sets the drain node at VDD minus its own VSG, so the node
@@ -51,8 +52,8 @@ XMsteer_n sum_n gate_n drain_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.
 * therefore stops near its edge instead of swinging to the rail.
 XMselect_p hold_p gate_p drain_p VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9 $ 10x the steering device
 XMselect_n hold_n gate_n drain_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9 $ 10x the steering device
-XMselect_load_p hold_p pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA
-XMselect_load_n hold_n pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA
+XMselect_load_p hold_p pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ 40 uA, long because its current enters the drain node
+XMselect_load_n hold_n pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ 40 uA, long because its current enters the drain node
 XMdump_p drain_p hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16 $ sinks up to the full DC source current
 XMdump_n drain_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16 $ sinks up to the full DC source current
 
@@ -82,11 +83,13 @@ XCservo servo VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, loop well bel
 XMbias IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA from kabenv_bias
 XMnominal pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 12.5 uA, the servo adds the rest
 XMpbias_sink pbias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
-XMpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit for the selector loads
+XMpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit for the selector loads
 
 * power-down switches
 XMoff_bias IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_servo servo ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_drain_p drain_p ENA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the amplifier PMOS off
+XMoff_drain_n drain_n ENA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the amplifier PMOS off
 XMoff_gate_p gate_p ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_gate_n gate_n ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_hold_p hold_p ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

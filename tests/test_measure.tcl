@@ -223,7 +223,20 @@ proc expected_margin {p1 p2} {
 set pole1 [expr {1.0 / (2 * acos(-1) * 100e3 * 1e-12)}]
 check "Tian margin, far second pole" {tian_case 0.1p} [expected_margin $pole1 [expr {1.0 / (2 * acos(-1) * 1e3 * 0.1e-12)}]] 0.5
 check "Tian margin, near second pole" {tian_case 10p} [expected_margin $pole1 [expr {1.0 / (2 * acos(-1) * 1e3 * 10e-12)}]] 0.5
-fails "loop gain below unity fails" {measure::phase_margin {1 2} {{0.5 0} {0.4 0}}} "*never falls*"
+check "loop gain under unity gives no margin" {measure::phase_margin {1 2} {{0.5 0} {0.4 0}}} 0.0
+fails "loop gain never falling through unity fails" {measure::phase_margin {1 2} {{5 0} {4 0}}} "*never falls*"
+# single pole, T(0) = 10 or -10: negative feedback has 95.7 degrees, positive feedback about -84.3
+set frequencies {}; set negative {}; set positive {}
+for {set index 0} {$index <= 400} {incr index} {
+    set f [expr {pow(10, 3 + $index * 0.02)}]
+    set x [expr {$f / 1e6}]
+    set d [expr {1 + $x * $x}]
+    lappend frequencies $f
+    lappend negative [list [expr {10 / $d}] [expr {-10 * $x / $d}]]
+    lappend positive [list [expr {-10 / $d}] [expr {10 * $x / $d}]]
+}
+check "single pole margin" {measure::phase_margin $frequencies $negative} [expr {180 - atan(sqrt(99)) * 180 / acos(-1)}] 0.2
+check "positive feedback margin" {measure::phase_margin $frequencies $positive} [expr {-atan(sqrt(99)) * 180 / acos(-1)}] 0.2
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,107 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Figures come from scratch ngspice runs at the corner named, unless a bench is named.
+
+OTA
+---
+
+Gyrator device at the edge of triode
+   The NMOS follower of the active inductor sits with its source near 0.8 V, so body effect lifts
+   its threshold to about 0.82 V at tt. Its VGS then matched the |VTH| of the PMOS CS device M4, and
+   M4 had 8 mV of VDS - VDSAT left. We now lift the follower gate above node B with a poly divider
+   (two 50 kOhm res_high_po from VDD to B, follower gate on the middle), which gives M4 about half
+   of its VSD back. The triode PMOS Rw sits between the divider and the follower gate and carries
+   no DC current.
+
+Divider latch at ss_cold
+   The first level shift used the triode PMOS Rw as the lower divider leg. At ss_cold a low node B
+   pushed Rw into saturation, the divider stopped dividing, the follower held M4 nearly off and B
+   stayed low: a second, stable operating point with the outputs at 28 mV. A linear poly leg for
+   the shift removed the latch (outputs at 0.67 V in the same run).
+
+Degeneration gate stack
+   Two diode-connected nfet_01v8 W=1 L=0.5 at 10 uA sit at 1.7 V, not 1.3 V, and do not fit under
+   a 1.62 V supply. The triode degeneration now takes its gate from VCMI, which the bias block
+   already makes as a replica, so the OTA needs no stack of its own.
+
+VCMI replica current
+   A replica input device of W=0.64 um (the OTA input finger scaled by current) gave 339 uA per
+   side instead of 250 uA, because narrow devices shift threshold. W=0.9 um gives 266 uA at tt.
+
+CMFB tail and crossover
+   A mirrored tail under the CMFB pair needs about 0.2 V, which the pair leaves it only at tt
+   (-49 mV of margin at tt, -118 mV at ss_cold), so the tail is a 12.5 kOhm res_high_po. With the
+   PMOS diode at L=0.5 the CA node put a pole near 270 MHz and the loop had 21 degrees of margin;
+   a short-channel diode moved it out and the cmfb bench reads 46 degrees at tt.
+
+Output sinks that did not track
+   Fixed sinks mirrored from the 20 uA reference could not follow the mirror output, which moves
+   with the VCMI replica and the gyrator's DC mirror loss (0.76 at ss_cold). The CMFB railed and
+   left the output common mode 140 mV high at tt. The bulk sinks now copy 80 % of the mirror
+   output from cascoded 1/10 replicas of M6 on both halves, so the CMFB trims the rest. Without
+   the cascode the replicas ran 44 % high from channel-length modulation and pulled the outputs
+   to 0.21 V.
+
+VCMO from a PMOS replica
+   VCMO made as VDD minus a PMOS VSG sat at 0.58 V at ss_cold and crushed the NMOS sinks. The
+   output needs equal room above and below, so VCMO is now half the supply from a matched poly
+   divider, switched off in power-down.
+
+Bias
+----
+
+Power-down leakage
+   The ENA driver PMOS at L=0.15 leaked 0.96 uA at ff and 125 C. L=0.35 brought the cell to
+   about 6 nA.
+
+Reference dip at enable
+   A strong transmission gate dumped 0.2 pF of output-mirror gates onto the reference gate at
+   enable and pulled the reference to 15 % of its current at ss_cold. A long NMOS pass now fills
+   the output gate, limiting the dip to 74 %, at the cost of 90 ns of turn-on.
+
+Peak detector
+-------------
+
+Return node of the sense resistor
+   The resistor's return node carries the average rectified current, up to 160 uA. A diode there
+   compressed the output, so the node is held by a flipped voltage follower whose gate comes from
+   a replica stack that still cancels the follower's VGS. At L=0.15 the sense device let the node
+   move 24 mV with signal (DIBL), so it is L=0.3. A bare 5 pF on that node rang near 100 MHz and
+   cost 0.31 dB at 450 MHz, so it has 180 ohm in series.
+
+Rectifier
+---------
+
+Unregulated drain node
+   The first cut let each pair drain swing from 0.75 to 1.49 V between the steering device and a
+   two-diode dump. That gave a delay near 200 ps, 3.7 dB of droop at 450 MHz, a 22 mV dead zone and
+   no operation at ss_cold, and the chain's gain at 450 MHz fell to 0.93 V/V (flat bench, tt).
+   The second cut holds the drain node with a local PMOS gain stage driving the steering gate,
+   and a selector that starts the dump only when steering current is nearly gone. The chain's
+   gain at 450 MHz is now 2.9 V/V (flat bench, tt).
+
+Shared sum diode
+   With one PMOS sum diode for both half-wave cells, the idle cell's steering device conducted
+   backwards from its high drain and cancelled a third of the signal. Each cell has its own sum
+   diode, and the two are added at the output mirror.
+
+Benches
+-------
+
+AC-coupled enable hidden by a floating source
+   The first AC-coupled enable run kept the source floating, so its coupling capacitors only rode
+   up with VCMI and the run settled in 0.52 us. A real AC-coupled source is ground referenced, so
+   that run now grounds the source midpoint and the capacitors must charge through the 20 kOhm
+   input bias. It does not settle within 4 us.
+
+CMFB fault crashed the measurement
+   With the CMFB polarity swapped, the common-mode loop latches and its gain stays under unity at
+   every frequency, so the phase-margin code found no crossover and stopped. A loop that never
+   reaches unity gain regulates nothing, so the code now reports 0 degrees with a note, and the
+   planted fault fails the cmfb_margin row instead of crashing.
+
+Device parameters in a loop
+   ngspice does not expand a loop variable inside ``@m.x.$device...[vds]``, so the headroom bench
+   builds the device path in a string variable first.

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation only. This table
+keeps each finding with the test or run that now covers it. "Covered" means that the named bench
+ran in the sign-off run recorded in the README and printed its figure; whether the figure meets its
+limit is in the results table there and in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - R1
+     - serious
+     - A PMOS follower in the gyrator stacks two PMOS VSG above the input node. At ss_cold and
+       1.62 V that node lands near 0 V.
+     - NMOS follower, with a poly level shift onto its gate so the CS device keeps its VSD. No
+       tail source under the input pair.
+     - headroom bench (row ota_headroom) at all four corners, covered. Still negative at ss,
+       listed. flat and conform at ss_cold, covered.
+   * - R2
+     - serious
+     - Bias taps made as current times res_high_po move 2:1 over the corners.
+     - VCMI and VRB are diode replicas of the input fingers over replica degeneration. VCMO is half
+       the supply from a matched poly divider. The peak detector baseline comes from a replica
+       stack, not a current times a resistor.
+     - Every chain bench at all four corners, covered. The crossings were not run.
+   * - R3
+     - serious
+     - A symmetric netlist with silent devices never rings, and the CMFB loop closed inside the
+       cell cannot be opened.
+     - The OTA brings out CMS and CMI. cmfb opens the loop there with a Tian probe; quiet kicks
+       the inputs with a differential and a common-mode pulse and reads each output.
+     - cmfb and quiet at every corner, covered. The CMFB polarity fault is a planted case that
+       fails cmfb_margin.
+   * - R4
+     - serious
+     - A switching device held at 0.1 V overdrive gives a dead zone, and a small mirror carrying
+       the quiescent current gives tens of millivolts of offset.
+     - Quiescent current cancelled by degenerated PMOS sources, servo-trimmed so the steering
+       devices idle at the edge of conduction, drain node held by a local loop.
+     - rectos with 40 mismatch samples, printing the dead-zone width, covered (offset still
+       over its limit, listed). conform at every corner, covered.
+   * - R5
+     - serious
+     - A 100 kOhm output load gives 17 to 29 % ripple at 10 MHz, and a subthreshold follower's
+       rise is tied to its fall.
+     - OUT load at most 2 pF and at least 10 MOhm. Constant-current discharge of a 15 pF store.
+     - flat (ripple at 10 and 450 MHz), step (rise, fall) with 2 pF at every corner, covered.
+   * - R6
+     - moderate
+     - The offset row had no corners key.
+     - corners = ["tt"] in the locked limits.
+     - The row's run list in the sign-off report, covered.
+   * - R7
+     - moderate
+     - Step and enable were only checked at the easy amplitude.
+     - step runs 100 to 10 mV and 160 to 16 mV; enable runs 20, 100 and 160 mV. Each prints the
+       worst.
+     - step and enable, covered.
+   * - R8
+     - moderate
+     - CI time of about 34 minutes before layout.
+     - Runs start from the DC operating point with about 1 us windows; bw brackets 900 MHz with
+       short runs.
+     - CI wall time in the README, covered.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - C1
+     - serious
+     - With a 3 pF store and a constant discharge, a load of nearly 0 pF instead of 2 pF raises
+       the 10 MHz ripple from 4 % to about 6.7 %.
+     - The store is 15 pF, well above the allowed load range, with the discharge current scaled
+       to it.
+     - flat runs 10 MHz again with no load (row ripple_light_load), covered.
+   * - C2
+     - serious
+     - An AC-coupled source with 100 pF a side must charge to VCMI through the 20 kOhm input bias
+       after enable, about 2 us of time constant, which the floating bench source never shows.
+     - Not fixed yet. The planned fix is a buffered precharge of INP and INN at enable and a
+       stated largest coupling capacitor of 100 pF.
+     - enable runs 100 mV through 100 pF a side from discharged capacitors (row
+       enable_ac_coupled), covered; it does not settle within 4 us and is listed.
+   * - C3
+     - serious
+     - Signal figures subtract a baseline from a separate run, which a user cannot obtain, and no
+       row limits its spread.
+     - Not built yet. The planned fix is a reference pin from a matched replica of the rectifier
+       output and peak detector, with figures taken as OUT minus that pin under mismatch.
+     - None yet, listed.
