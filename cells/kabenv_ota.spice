@@ -60,6 +60,11 @@ XMsfn OUTN RD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd
 XMscp OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 from CMC, trims the last 20 %
 XMscn OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 from CMC
 
+* Output clamps to VDD in power-down. Left floating, the outputs and the coupling caps charge
+* by leakage for microseconds, which shows as supply current long after PD rises.
+XMooffp OUTP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
+XMooffn OUTN ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
+
 * split load R_L, midpoint is the CM sense
 XRlp OUTP CMS VSS sky130_fd_pr__res_high_po w=0.69 l=11 $ 5.2 kOhm half load, 2.7 V/V
 XRln CMS OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=11 $ 5.2 kOhm half load, 2.7 V/V

@@ -58,10 +58,10 @@ XMdump_p drain_p hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45
 XMdump_n drain_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16 $ sinks up to the full DC source current
 
 * summing and output mirrors
-XMsum_p sum_p sum_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16 $ small, keeps the sum pole near 2 GHz
-XMsum_n sum_n sum_n VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16 $ small, keeps the sum pole near 2 GHz
-XMout_p IOUT sum_p VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=21.74 $ 1:2 sets about 1 mA/V at 10 mV
-XMout_n IOUT sum_n VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=21.74 $ 1:2 sets about 1 mA/V at 10 mV
+XMsum_p sum_p sum_p out_top VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16 $ small, keeps the sum pole near 2 GHz
+XMsum_n sum_n sum_n out_top VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16 $ small, keeps the sum pole near 2 GHz
+XMout_p IOUT sum_p out_top VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=21.74 $ 1:2 sets about 1 mA/V at 10 mV
+XMout_n IOUT sum_n out_top VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=21.74 $ 1:2 sets about 1 mA/V at 10 mV
 * The selectors leave one steering device at about 5 uA at every instant, so a
 * fixed 30 uA is taken back from IOUT. It does not track the corners.
 XMpedestal IOUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 uA
@@ -72,8 +72,8 @@ XMpedestal IOUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.
 * compared on servo, which trims pgate. The PMOS copies are narrower than half
 * because their VSD is twice that of the sum diodes, and this ratio leaves a small
 * overlap rather than a dead zone at tt.
-XMsense_p servo sum_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.6 of sum_p at idle
-XMsense_n servo sum_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.6 of sum_n at idle
+XMsense_p servo sum_p out_top VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.6 of sum_p at idle
+XMsense_n servo sum_n out_top VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.6 of sum_n at idle
 XMsense_dump_p servo hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of dump_p
 XMsense_dump_n servo hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of dump_n
 XMtrim pgate servo VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0 to 10 uA into the pgate leg
@@ -87,6 +87,10 @@ XMpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32
 
 * power-down switches
 XMoff_bias IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Header switch over the sum and output mirrors: the short mirrors leak about 4 uA each at ff
+* and 125 C with their gates at VDD, and a longer device above them stops that in power-down.
+* Both sides of every mirror hang from it, so its drop does not change the mirror ratio.
+XMoff_out out_top ENA_B VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=4.64 ps=23.16 $ about 40 mV at 500 uA
 XMoff_servo servo ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_drain_p drain_p ENA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the amplifier PMOS off
 XMoff_drain_n drain_n ENA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the amplifier PMOS off
@@ -114,4 +118,5 @@ Cw_pgate pgate VSS 5f
 Cw_pbias pbias VSS 3f
 Cw_servo servo VSS 3f
 
+Cw_out_top out_top VSS 5f
 .ends kabenv_rect
