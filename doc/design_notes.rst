@@ -105,3 +105,12 @@ CMFB fault crashed the measurement
 Device parameters in a loop
    ngspice does not expand a loop variable inside ``@m.x.$device...[vds]``, so the headroom bench
    builds the device path in a string variable first.
+
+Gyrator variant that oscillated
+   To hold 450 MHz at ss we tried a third of M4's VSD as level shift, a 200 fF speed-up cap across
+   the lower divider leg and L=0.25 mirror devices. The OTA alone with 50 fF loads was flat within
+   1.3 dB at all four corners in AC, but showed 3.9 dB of peaking at 830 MHz at tt and 6.6 dB at
+   ss. In the chain the quiet bench read 1.2 V peak to peak on the OTA outputs at tt and 0.3 to
+   1.1 V at the other corners: the gyrator oscillated. The variant was dropped, and the OTA keeps
+   its tt tuning, which still loses 24 dB at 450 MHz at ss. A replica-biased gate for Rw, so its
+   resistance stops moving 5:1 over the corners, is the next thing to try.

@@ -1,0 +1,34 @@
+Rectifier offset attempts
+=========================
+
+The specification's row 3 holds the rectifier offset, referred to its input, within 5 mV at
+3 sigma, untrimmed, from a DC mismatch bench at tt (the rectos bench, 40 samples). With a mean near
+zero that needs a sigma under about 1.6 mV. Each attempt below is one cut of kabenv_rect; the
+figures come from the runs named.
+
+Attempt 1: unregulated half-wave cells
+--------------------------------------
+
+A 200 uA a side pair with poly degeneration, servo-trimmed PMOS sources cancelling the quiescent
+current, a common-gate steering device into a PMOS sum diode and a two-diode dump. Six mismatch
+samples in a scratch run gave a sigma of 1.7 mV, but the cut had a 22 mV dead zone and lost 3.7 dB
+at 450 MHz, so it could not stay.
+
+Attempt 2: drain node held by a local loop
+------------------------------------------
+
+A PMOS gain stage on each drain node drives the steering gate, and a selector device starts the
+dump only when steering current is nearly gone. The chain met its gain and flatness at tt, but the
+rectos bench (sign-off sim at tt, 40 samples) gave -12.95 to +11.57 mV at 3 sigma (sigma about
+4.1 mV). The selector threshold and the servo copies at unequal VDS were the suspects.
+
+Attempt 3: larger pair and sources
+----------------------------------
+
+Per-sample attribution of the device currents at zero input showed the pair's threshold spread
+as the largest term, then the DC sources, then the steering thresholds and the short mirrors. The
+pair became W=44 L=0.3 and the sources W=100 L=0.35 over 1.6 kOhm. The rectos bench (sign-off
+sim at tt, 40 samples) gave -6.73 to +6.15 mV at 3 sigma (sigma about 2.0 mV). The pair's input
+capacitance is then 57 fF a side, and with the 50 fF allowance of the plan the pair alone was
+estimated at 1.1 to 1.4 mV of sigma, so the row is close to out of reach with this front end
+unless the input capacitance allowance grows.
