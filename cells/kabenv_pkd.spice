@@ -13,9 +13,9 @@ XRLOAD IIN vref VSS sky130_fd_pr__res_high_po w=1 l=4.7 $ 1.9 kOhm, 1.4 kOhm at 
 * follower, storage and discharge
 XMFOLLOW VDD IIN OUT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7 $ weak inversion, gate cap keeps the IIN pole above 3 GHz
 XCSTORE1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ 4 x 3.7 pF, large against the 2 pF load
-XCSTORE2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-XCSTORE3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-XCSTORE4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+XCSTORE2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
+XCSTORE3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
+XCSTORE4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
 XMSINK OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1 nf=1 ad=1.89 as=1.89 pd=13.6 ps=13.6 $ 4.5 uA, 0.27 V/us on 17 pF
 
 * replica stack
@@ -36,14 +36,14 @@ XMSHUNT vref shunt_gate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 a
 * that OUT at 10 and 450 MHz agrees within 0.1 dB.
 XRDAMP vref ref_damp VSS sky130_fd_pr__res_high_po w=2.85 l=0.35 $ 180 Ohm damping
 XCREF1 ref_damp VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2 x 2.45 pF
-XCREF2 ref_damp VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCREF2 ref_damp VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ second half of the damping cap
 
 * power-down switches
-XMOFF_N IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOFF_P pbias ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOFF_TOP stack_top ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOFF_SHUNT shunt_gate ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOFF_REF vref ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFF_N IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMOFF_P pbias ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMOFF_TOP stack_top ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMOFF_SHUNT shunt_gate ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMOFF_REF vref ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
 XMOFF_OUT OUT ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears 15 pF in well under 1 us
 
 * wire estimate

@@ -10,28 +10,28 @@ XMpair_n drain_n INN source_n VSS sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=8 ad=6.3
 
 * degeneration, 600 ohm a side from four 2.4 kOhm units
 * Wide units keep the head spread of the poly resistor small.
-XRdegen_p1 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
-XRdegen_p2 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
-XRdegen_p3 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
-XRdegen_p4 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
-XRdegen_n1 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
-XRdegen_n2 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
-XRdegen_n3 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
-XRdegen_n4 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20
+XRdegen_p1 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ one of four 2.4 kOhm units, 600 ohm a side
+XRdegen_p2 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ one of four 2.4 kOhm units, 600 ohm a side
+XRdegen_p3 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ one of four 2.4 kOhm units, 600 ohm a side
+XRdegen_p4 source_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ one of four 2.4 kOhm units, 600 ohm a side
+XRdegen_n1 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ one of four 2.4 kOhm units, 600 ohm a side
+XRdegen_n2 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ one of four 2.4 kOhm units, 600 ohm a side
+XRdegen_n3 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ one of four 2.4 kOhm units, 600 ohm a side
+XRdegen_n4 source_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20 $ one of four 2.4 kOhm units, 600 ohm a side
 
 * DC sources, 1.6 kOhm a side
 XMsource_p drain_p pgate top_p VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48 $ 10x the pgate diode, area for matching
 XMsource_n drain_n pgate top_n VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48 $ 10x the pgate diode, area for matching
 XMdiode pgate pgate top_d VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the sources
-XRtop_p1 VDD top_p VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
-XRtop_p2 VDD top_p VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
-XRtop_n1 VDD top_n VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
-XRtop_n2 VDD top_n VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
-XRtop_d1 VDD top_d1 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
-XRtop_d2 top_d1 top_d2 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
-XRtop_d3 top_d2 top_d3 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
-XRtop_d4 top_d3 top_d4 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
-XRtop_d5 top_d4 top_d VSS sky130_fd_pr__res_high_po w=2.85 l=26.8
+XRtop_p1 VDD top_p VSS sky130_fd_pr__res_high_po w=2.85 l=26.8 $ one of two 3.2 kOhm units, 1.6 kOhm degeneration
+XRtop_p2 VDD top_p VSS sky130_fd_pr__res_high_po w=2.85 l=26.8 $ one of two 3.2 kOhm units, 1.6 kOhm degeneration
+XRtop_n1 VDD top_n VSS sky130_fd_pr__res_high_po w=2.85 l=26.8 $ one of two 3.2 kOhm units, 1.6 kOhm degeneration
+XRtop_n2 VDD top_n VSS sky130_fd_pr__res_high_po w=2.85 l=26.8 $ one of two 3.2 kOhm units, 1.6 kOhm degeneration
+XRtop_d1 VDD top_d1 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8 $ one of five in series, 16 kOhm for the 1/10 diode leg
+XRtop_d2 top_d1 top_d2 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8 $ one of five in series, 16 kOhm for the 1/10 diode leg
+XRtop_d3 top_d2 top_d3 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8 $ one of five in series, 16 kOhm for the 1/10 diode leg
+XRtop_d4 top_d3 top_d4 VSS sky130_fd_pr__res_high_po w=2.85 l=26.8 $ one of five in series, 16 kOhm for the 1/10 diode leg
+XRtop_d5 top_d4 top_d VSS sky130_fd_pr__res_high_po w=2.85 l=26.8 $ one of five in series, 16 kOhm for the 1/10 diode leg
 
 * drain hold amplifiers
 * The PMOS gain stage sets the drain node at VDD minus its own VSG, so the node
@@ -86,22 +86,22 @@ XMpbias_sink pbias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as
 XMpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit for the selector loads
 
 * power-down switches
-XMoff_bias IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_bias IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
 * Header switch over the sum and output mirrors: the short mirrors leak about 4 uA each at ff
 * and 125 C with their gates at VDD, and a longer device above them stops that in power-down.
 * Both sides of every mirror hang from it, so its drop does not change the mirror ratio.
 XMoff_out out_top ENA_B VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=4.64 ps=23.16 $ about 40 mV at 500 uA
-XMoff_servo servo ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_servo servo ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
 XMoff_drain_p drain_p ENA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the amplifier PMOS off
 XMoff_drain_n drain_n ENA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the amplifier PMOS off
-XMoff_gate_p gate_p ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff_gate_n gate_n ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff_hold_p hold_p ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff_hold_n hold_n ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff_pgate pgate ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff_pbias pbias ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff_sum_p sum_p ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff_sum_n sum_n ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_gate_p gate_p ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMoff_gate_n gate_n ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMoff_hold_p hold_p ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMoff_hold_n hold_n ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMoff_pgate pgate ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMoff_pbias pbias ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMoff_sum_p sum_p ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMoff_sum_n sum_n ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
 
 * wire estimate
 Cw_drain_p drain_p VSS 5f

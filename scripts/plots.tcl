@@ -1,0 +1,63 @@
+# Datasheet plots from a finished sign-off run: tclsh scripts/plots.tcl [RUN_FOLDER]
+# Writes doc/transfer.png and doc/carrier.png with gnuplot; the PNGs are committed.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches measure.tcl]
+set run [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff kabenv spec]}]
+
+proc figures {run bench} {
+    return [measure::read_figures [file join $run $bench tt run.log]]
+}
+
+proc gnuplot {script} {
+    set handle [open "|gnuplot" w]
+    puts $handle $script
+    close $handle
+}
+
+set work [file join $root build plots]
+file mkdir $work
+
+# transfer curve at 100 MHz
+set conform [figures $run conform]
+lassign [measure::need $conform base_mean] base
+set data [open [file join $work transfer.dat] w]
+foreach amplitude {5 10 20 40 80 160} {
+    lassign [measure::need $conform m${amplitude}_mean] value
+    puts $data "$amplitude [expr {1000.0 * ($value - $base)}]"
+}
+close $data
+
+gnuplot "
+set terminal pngcairo size 640,420 font ',10'
+set output '[file join $root doc transfer.png]'
+set logscale xy
+set grid
+set xlabel 'input amplitude, peak differential (mV)'
+set ylabel 'OUT above baseline (mV)'
+set title 'Transfer at 100 MHz, tt, schematic'
+plot '[file join $work transfer.dat]' using 1:2 with linespoints pointtype 7 title 'conform bench'
+"
+
+# output against carrier frequency at 100 mV
+set bw [figures $run bw]
+lassign [measure::need $bw base_mean f10_mean] bwbase f10
+set data [open [file join $work carrier.dat] w]
+puts $data "10 0"
+foreach frequency {450 700 900 1200} {
+    lassign [measure::need $bw f${frequency}_mean] value
+    puts $data "$frequency [measure::db [expr {($value - $bwbase) / ($f10 - $bwbase)}]]"
+}
+close $data
+
+gnuplot "
+set terminal pngcairo size 640,420 font ',10'
+set output '[file join $root doc carrier.png]'
+set logscale x
+set grid
+set xlabel 'carrier frequency (MHz)'
+set ylabel 'output against 10 MHz (dB)'
+set title 'Carrier response at 100 mV, tt, schematic'
+set yrange \[-12:3\]
+plot '[file join $work carrier.dat]' using 1:2 with linespoints pointtype 7 title 'bw bench', -3 with lines dashtype 2 title '-3 dB'
+"
