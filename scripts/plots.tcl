@@ -58,6 +58,6 @@ set grid
 set xlabel 'carrier frequency (MHz)'
 set ylabel 'output against 10 MHz (dB)'
 set title 'Carrier response at 100 mV, tt, schematic'
-set yrange \[-12:3\]
+set yrange \[-40:3\]
 plot '[file join $work carrier.dat]' using 1:2 with linespoints pointtype 7 title 'bw bench', -3 with lines dashtype 2 title '-3 dB'
 "

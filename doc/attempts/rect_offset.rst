@@ -32,3 +32,16 @@ sim at tt, 40 samples) gave -6.73 to +6.15 mV at 3 sigma (sigma about 2.0 mV). T
 capacitance is then 57 fF a side, and with the 50 fF allowance of the plan the pair alone was
 estimated at 1.1 to 1.4 mV of sigma, so the row is close to out of reach with this front end
 unless the input capacitance allowance grows.
+
+Attempt 4: input capacitance allowance raised to 100 fF
+-------------------------------------------------------
+
+With up to 100 fF a side allowed, the pair became W=60 L=0.4 (89 fF at 450 MHz), the DC sources
+W=200 L=0.35 over 2.4 kOhm, and the dumps W=3 L=0.5 so the selector stays saturated. A scratch
+run over 40 seeds gave a sigma of 1.67 mV. Freezing each group's mismatch in turn showed the pair
+at about 1.0 mV and the servo's dump copies at 0.7 mV: the servo settles at every point of the DC
+sweep, so a ratio error between its two copies tilts the arms differently. In the chain (2 pF
+coupling caps, 50 kOhm to VRB, sign-off sim at tt) the rectos bench gave -6.35 to +5.58 mV at
+3 sigma, while flatness fell to -4.5 dB and conformance to 1.18 dB, so the cut was not kept.
+The next step is a servo on a small replica cell outside the signal path, so that its errors only
+move the common mode.

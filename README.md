@@ -26,7 +26,34 @@ with estimated wire loads. Nothing is drawn yet, so every figure below is from t
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic, from `signoff run signoff/kabenv.toml` on commit 77208a6 (the
+cells have not changed since). "tt" is 1.80 V and 27 C; the worst corner is the worst of tt, ss,
+ss_cold and ff as defined in the locked limits. Rows marked open are in `signoff/pending`.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| function_tt: gain, 100 mV at 450 MHz | at least 1 V/V | 1.85 V/V | (tt only) | met |
+| function: the same at every corner | at least 1 V/V | 1.85 V/V | 0.11 V/V at ss | open |
+| flat_ratio: 450 MHz against 10 MHz | within 3 dB | -2.31 dB | -23.8 dB at ss | open |
+| flat_ripple: 10 and 450 MHz, 2 pF | at most 5 % | 3.33 % | 7.31 % at ff | open |
+| ripple_light_load: 10 MHz, no load (project row) | at most 5 % | 3.77 % | 8.41 % at ff | open |
+| conformance: 20 to 160 mV at 100 MHz | at most 1 dB | 0.81 dB | 0.88 dB at ff | met |
+| rect_offset: 3 sigma, 40 samples | within 5 mV | -6.73 to +6.15 mV | (tt only) | open |
+| step_rise | at most 0.5 us | 0.085 us | 0.23 us at ss | met |
+| step_fall | at most 2 us | 0.88 us | 1.46 us at ss_cold | met |
+| step_overshoot | at most 10 % | 0.03 % | 0.10 % at ss | met |
+| enable_settle | at most 2 us | 1.09 us | 1.33 us at ss_cold | met |
+| enable_ac_coupled: 100 pF a side (project row) | at most 2 us | over 4 us | over 4 us | open |
+| pd_current at ff and 125 C | at most 5 uA | | 3.12 uA | met |
+| active_power | at most 7 mW | 4.40 mW | (tt only) | met |
+| hp_corner | 1 to 2 MHz | 1.41 MHz | 1.08 MHz at ss | met |
+| cmfb_margin | at least 45 deg | 81 deg | 67 deg at ff | met |
+| ota_quiet | at most 1 mV | 0.0004 mV | 0.0009 mV at ss_cold | met |
+| ota_headroom (project row) | at least 0 mV | 123 mV | -96 mV at ss | open |
+| startup | at most 1 us | 0.068 us | 0.13 us at ss_cold | met |
+| model_agreement | at most 5 % | not built | | open |
+| conformance_30db (stretch) | at most 1 dB | 4.04 dB | 5.30 dB at ss_cold | missed |
+| bandwidth_900 (stretch) | at least 900 MHz | 459 MHz | 16 MHz at ss | missed |
 
 ## Running it
 
@@ -53,4 +80,5 @@ CI_TIME
 | benches/ | one ngspice deck a bench, `measure.tcl` and `post.tcl` for the figures |
 | signoff/ | `kabenv.toml`, the locked limits copy, `pending` |
 | tests/ | tests of the measurement code, `cases/`, `faults/` |
-| doc/ | design review, design notes |
+| doc/ | datasheet with its plots, design review, design notes, attempts |
+| scripts/ | the datasheet plot generator (`tclsh scripts/plots.tcl`, needs gnuplot) |
