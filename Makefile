@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kabenv.toml
 CORNER ?= tt
 
-.PHONY: all chain test signoff lock crossings clean
+.PHONY: all chain test signoff lock plots clean
 
 all: chain
 
@@ -23,9 +23,9 @@ lock:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# corner crossings run once outside CI; results go to doc/crossings.rst by hand
-crossings:
-	tclsh scripts/crossings.tcl
+# datasheet plots from the last sign-off run (needs gnuplot)
+plots:
+	tclsh scripts/plots.tcl
 
 clean:
 	rm -rf build

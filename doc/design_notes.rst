@@ -87,6 +87,20 @@ Shared sum diode
    backwards from its high drain and cancelled a third of the signal. Each cell has its own sum
    diode, and the two are added at the output mirror.
 
+Power-down crowbar in the rectifier
+   With ENA low the drain nodes fell to VSS, which turned the regulating PMOS amplifiers fully on
+   against the clamps on their outputs, and the chain drew 2.6 mA at tt with PD high (4.2 mA at ff
+   and 125 C). PMOS clamps now hold the drain nodes at VDD in power-down, so the amplifiers are off.
+   A 1 um clamp lost the fight with the steering loop and latched at 0.29 V, so they are 2 um.
+
+Leakage at ff and 125 C
+   The short-channel PMOS output mirrors of the rectifier leaked about 3.7 uA each into the peak
+   detector's clamp. A W=80 L=0.35 header now feeds every sum, sense and output mirror PMOS, so
+   both sides of each mirror see the same drop. A series switch in IOUT instead cost 0.9 dB of
+   flatness and a fifth of the gain at tt through its capacitance. The OTA outputs floated in
+   power-down and charged the coupling caps by leakage for microseconds, which the pd bench saw
+   as 6 uA after 3 us, so they are clamped to VDD. The pd bench reads 3.1 uA at ff and 125 C.
+
 Benches
 -------
 

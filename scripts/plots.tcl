@@ -9,9 +9,17 @@ proc figures {run bench} {
     return [measure::read_figures [file join $run $bench tt run.log]]
 }
 
-proc gnuplot {script} {
+# one PNG: the output file, its title and axis labels, extra set lines and the plot line
+proc plot {output title xlabel ylabel settings line} {
     set handle [open "|gnuplot" w]
-    puts $handle $script
+    puts $handle "set terminal pngcairo size 640,420 font ',10'"
+    puts $handle "set output '$output'"
+    puts $handle "set grid"
+    puts $handle "set title '$title'"
+    puts $handle "set xlabel '$xlabel'"
+    puts $handle "set ylabel '$ylabel'"
+    puts $handle $settings
+    puts $handle $line
     close $handle
 }
 
@@ -28,16 +36,9 @@ foreach amplitude {5 10 20 40 80 160} {
 }
 close $data
 
-gnuplot "
-set terminal pngcairo size 640,420 font ',10'
-set output '[file join $root doc transfer.png]'
-set logscale xy
-set grid
-set xlabel 'input amplitude, peak differential (mV)'
-set ylabel 'OUT above baseline (mV)'
-set title 'Transfer at 100 MHz, tt, schematic'
-plot '[file join $work transfer.dat]' using 1:2 with linespoints pointtype 7 title 'conform bench'
-"
+plot [file join $root doc transfer.png] "Transfer at 100 MHz, tt, schematic" \
+    "input amplitude, peak differential (mV)" "OUT above baseline (mV)" "set logscale xy" \
+    "plot '[file join $work transfer.dat]' using 1:2 with linespoints pointtype 7 title 'conform bench'"
 
 # output against carrier frequency at 100 mV
 set bw [figures $run bw]
@@ -50,14 +51,6 @@ foreach frequency {450 700 900 1200} {
 }
 close $data
 
-gnuplot "
-set terminal pngcairo size 640,420 font ',10'
-set output '[file join $root doc carrier.png]'
-set logscale x
-set grid
-set xlabel 'carrier frequency (MHz)'
-set ylabel 'output against 10 MHz (dB)'
-set title 'Carrier response at 100 mV, tt, schematic'
-set yrange \[-40:3\]
-plot '[file join $work carrier.dat]' using 1:2 with linespoints pointtype 7 title 'bw bench', -3 with lines dashtype 2 title '-3 dB'
-"
+plot [file join $root doc carrier.png] "Carrier response at 100 mV, tt, schematic" \
+    "carrier frequency (MHz)" "output against 10 MHz (dB)" "set logscale x\nset yrange \[-40:3\]" \
+    "plot '[file join $work carrier.dat]' using 1:2 with linespoints pointtype 7 title 'bw bench', -3 with lines dashtype 2 title '-3 dB'"
