@@ -71,8 +71,7 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everyt
 is on the pending list in `signoff/pending`, which CI prints. CI's wall time is recorded below.
 
 CI's wall time was 706 s for `.ci/run` on a clean clone on an 8-core machine, of which the sign-off's
-spec check took 700 s. On a 2-core machine expect about
-three times that.
+spec check took 700 s. On a 2-core machine expect about three times that.
 
 ## Layout of the repository
 
