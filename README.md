@@ -24,6 +24,14 @@ that also decodes the EN and PD pins.
 Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/kabenv.spice` wires them
 with estimated wire loads. Nothing is drawn yet, so every figure below is from the schematic.
 
+| Cell | Ports | What it does |
+|---|---|---|
+| kabenv_bias | VDD VSS EN PD IB_OTA IB_RECT IB_PKD VCMI VCMO VRB ENA ENA_B | 20 uA constant-gm reference with start-up, EN/PD decode, 20 uA to each block, replica voltages VCMI and VRB, VCMO at half the supply |
+| kabenv_ota | VDD VSS INP INN OUTP OUTN CMS CMI IBIAS VCMI VCMO ENA ENA_B | degenerated pair, gyrator-C active-inductor loads, cascode mirrors into 2 x 5.2 kOhm, CMFB with tracking sinks; CMS and CMI are joined at the top level |
+| kabenv_coupling | INP INN OUTP OUTN VRB VSS | 1 pF MIM and 100 kOhm res_high_po a side, 1.41 MHz; VSS is the resistor body |
+| kabenv_rect | VDD VSS INP INN IOUT IBIAS ENA ENA_B | degenerated pair with servo-trimmed DC sources, two regulated half-wave cells, output mirror sourcing IOUT |
+| kabenv_pkd | VDD VSS IIN OUT IBIAS ENA ENA_B | 1.9 kOhm load on a replica-held node, NMOS follower onto 15 pF, 4.5 uA discharge, OUT pulled to VSS when off |
+
 ## Results
 
 Figures are from the schematic, from `signoff run signoff/kabenv.toml` on commit 77208a6 (the
