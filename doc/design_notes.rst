@@ -34,7 +34,8 @@ CMFB tail and crossover
    A mirrored tail under the CMFB pair needs about 0.2 V, which the pair leaves it only at tt
    (-49 mV of margin at tt, -118 mV at ss_cold), so the tail is a 12.5 kOhm res_high_po. With the
    PMOS diode at L=0.5 the CA node put a pole near 270 MHz and the loop had 21 degrees of margin;
-   a short-channel diode moved it out and the cmfb bench reads 46 degrees at tt.
+   a short-channel diode moved it out and the cmfb bench read 46 degrees at tt. With the CMFB trim
+   later cut to 1:1 the sign-off run recorded in the README reads 81 degrees at tt and 67 at ff.
 
 Output sinks that did not track
    Fixed sinks mirrored from the 20 uA reference could not follow the mirror output, which moves
@@ -80,7 +81,8 @@ Unregulated drain node
    no operation at ss_cold, and the chain's gain at 450 MHz fell to 0.93 V/V (flat bench, tt).
    The second cut holds the drain node with a local PMOS gain stage driving the steering gate,
    and a selector that starts the dump only when steering current is nearly gone. The chain's
-   gain at 450 MHz is now 2.9 V/V (flat bench, tt).
+   gain at 450 MHz rose to 2.9 V/V (flat bench, tt). The third cut traded some of that for offset,
+   and the sign-off run recorded in the README reads 1.85 V/V.
 
 Shared sum diode
    With one PMOS sum diode for both half-wave cells, the idle cell's steering device conducted
@@ -99,7 +101,8 @@ Leakage at ff and 125 C
    both sides of each mirror see the same drop. A series switch in IOUT instead cost 0.9 dB of
    flatness and a fifth of the gain at tt through its capacitance. The OTA outputs floated in
    power-down and charged the coupling caps by leakage for microseconds, which the pd bench saw
-   as 6 uA after 3 us, so they are clamped to VDD. The pd bench reads 3.1 uA at ff and 125 C.
+   as 6 uA after 3 us, so they are clamped to VDD. The pd bench reads 3.1 uA at ff and 125 C in the
+   sign-off run recorded in the README.
 
 Benches
 -------
