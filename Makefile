@@ -4,18 +4,18 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kabenv.toml
 CORNER ?= tt
 
-.PHONY: all chain test signoff lock plots clean
+.PHONY: all chain test signoff lock plots crossings clean
 
 all: chain
 
 # the whole chain at one corner, with its main figures
 chain:
-	$(SIGNOFF) sim $(CONFIG) flat --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) conform --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) flat --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(CONFIG) conform --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --samples 0
 
 test:
-	tclsh tests/test_measure.tcl
+	tclsh tests/run.tcl
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -29,3 +29,6 @@ plots:
 
 clean:
 	rm -rf build
+
+crossings:
+	tclsh scripts/crossings.tcl

@@ -2,8 +2,9 @@
 .include cells/kabenv.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 inp inn en pd out kabenv
+Xdut vdd 0 inp inn en pd out ref kabenv
 Cload out 0 2p
+Cref ref 0 2p
 Vs sp sn dc 0 sin(0 0 10e6)
 Rsp sp inp 50
 Rsn sn inn 50
@@ -14,40 +15,40 @@ Rpd pdx pd 200
 
 .control
 set num_threads=1
-save v(out)
-
-tran 100p 1.2u
-meas tran base_mean avg v(out) from=1.1u to=1.2u
-echo "base_mean = $&base_mean"
-reset
+save v(out) v(ref)
 
 alter @vs[sin] = [ 0 0.1 10e6 ]
 tran 100p 1.2u
-meas tran f10_mean avg v(out) from=1.1u to=1.2u
+let signal = v(out) - v(ref)
+meas tran f10_mean avg signal from=1.1u to=1.2u
 echo "f10_mean = $&f10_mean"
 reset
 
 alter @vs[sin] = [ 0 0.1 450e6 ]
 tran 20p 1.2u 0 20p
-meas tran f450_mean avg v(out) from=1.1u to=1.2u
+let signal = v(out) - v(ref)
+meas tran f450_mean avg signal from=1.1u to=1.2u
 echo "f450_mean = $&f450_mean"
 reset
 
 alter @vs[sin] = [ 0 0.1 700e6 ]
 tran 15p 1.2u 0 15p
-meas tran f700_mean avg v(out) from=1.1u to=1.2u
+let signal = v(out) - v(ref)
+meas tran f700_mean avg signal from=1.1u to=1.2u
 echo "f700_mean = $&f700_mean"
 reset
 
 alter @vs[sin] = [ 0 0.1 900e6 ]
 tran 12p 1.2u 0 12p
-meas tran f900_mean avg v(out) from=1.1u to=1.2u
+let signal = v(out) - v(ref)
+meas tran f900_mean avg signal from=1.1u to=1.2u
 echo "f900_mean = $&f900_mean"
 reset
 
 alter @vs[sin] = [ 0 0.1 1200e6 ]
 tran 10p 1.2u 0 10p
-meas tran f1200_mean avg v(out) from=1.1u to=1.2u
+let signal = v(out) - v(ref)
+meas tran f1200_mean avg signal from=1.1u to=1.2u
 echo "f1200_mean = $&f1200_mean"
 .endc
 .end

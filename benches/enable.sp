@@ -1,13 +1,14 @@
 * enable: settling from power-down with a 100 MHz carrier present
 .include cells/kabenv.spice
 
-.param amplitude=0 coupling=1m ground=1g
+.param amplitude=0.02 coupling=1m ground=1g
 Vdd vdd 0 {vdd}
-Xdut vdd 0 inp inn en pd out kabenv
+Xdut vdd 0 inp inn en pd out ref kabenv
 Cload out 0 2p
+Cref ref 0 2p
 
-* 100 ohm differential source in two halves; floating, with the series caps shorted, except in
-* the AC-coupled run, where its midpoint is grounded and the caps are charged through the input bias
+* 100 ohm differential source in two halves. It floats with the series caps shorted, except in the
+* AC-coupled runs, where its midpoint is grounded and the 100 pF caps start discharged.
 Vsp sp sm dc 0 sin(0 {amplitude / 2} 100e6)
 Vsn sm sn dc 0 sin(0 {amplitude / 2} 100e6)
 Rmid sm 0 {ground}
@@ -26,43 +27,56 @@ Rpd pdx pd 200
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(ref)
 
-* baseline: enabled and settled, no carrier
+* floating source
 tran 100p 4.2u
-meas tran base_mean avg v(out) from=4.0u to=4.2u
-echo "base_mean = $&base_mean"
-reset
-
-alterparam amplitude=0.02
-reset
-tran 100p 4.2u
-linearize v(out)
-wrdata enable_20.txt v(out)
+let signal = v(out) - v(ref)
+linearize signal
+wrdata enable_20.txt signal
 reset
 
 alterparam amplitude=0.1
 reset
 tran 100p 4.2u
-linearize v(out)
-wrdata enable_100.txt v(out)
+let signal = v(out) - v(ref)
+linearize signal
+wrdata enable_100.txt signal
 reset
 
 alterparam amplitude=0.16
 reset
 tran 100p 4.2u
-linearize v(out)
-wrdata enable_160.txt v(out)
+let signal = v(out) - v(ref)
+linearize signal
+wrdata enable_160.txt signal
 reset
 
-* AC-coupled source: 100 pF a side, discharged while PD is high
-alterparam amplitude=0.1
+* ground-referenced source through 100 pF a side
 alterparam coupling=1t
 alterparam ground=1m
+alterparam amplitude=0.02
 reset
 tran 100p 4.2u
-linearize v(out)
-wrdata enable_ac.txt v(out)
-echo "enable_runs = 5"
+let signal = v(out) - v(ref)
+linearize signal
+wrdata enable_ac20.txt signal
+reset
+
+alterparam amplitude=0.1
+reset
+tran 100p 4.2u
+let signal = v(out) - v(ref)
+linearize signal
+wrdata enable_ac100.txt signal
+reset
+
+alterparam amplitude=0.16
+reset
+tran 100p 4.2u
+let signal = v(out) - v(ref)
+linearize signal
+wrdata enable_ac160.txt signal
+echo "enable_runs = 6"
 .endc
 .end

@@ -2,8 +2,9 @@
 .include cells/kabenv.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 inp inn en pd out kabenv
+Xdut vdd 0 inp inn en pd out ref kabenv
 Cload out 0 2p
+Cref ref 0 2p
 
 * 100 ohm floating differential source
 Vs sp sn dc 0 sin(0 0 10e6)
@@ -18,18 +19,19 @@ Rpd pdx pd 200
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(ref)
 
-* baseline, no carrier
+* no carrier: OUT minus REF should sit at zero
 tran 100p 1.5u
-meas tran base_mean avg v(out) from=1.4u to=1.5u
-meas tran base_pp pp v(out) from=1.4u to=1.5u
-echo "base_mean = $&base_mean"
+let signal = v(out) - v(ref)
+meas tran zero_mean avg signal from=1.4u to=1.5u
+echo "zero_mean = $&zero_mean"
 reset
 
 alter @vs[sin] = [ 0 0.1 10e6 ]
 tran 100p 1.5u
-meas tran m10_mean avg v(out) from=1.4u to=1.5u
+let signal = v(out) - v(ref)
+meas tran m10_mean avg signal from=1.4u to=1.5u
 meas tran m10_pp pp v(out) from=1.4u to=1.5u
 echo "m10_mean = $&m10_mean"
 echo "m10_pp = $&m10_pp"
@@ -37,7 +39,8 @@ reset
 
 alter @vs[sin] = [ 0 0.1 450e6 ]
 tran 20p 1.5u 0 20p
-meas tran m450_mean avg v(out) from=1.4u to=1.5u
+let signal = v(out) - v(ref)
+meas tran m450_mean avg signal from=1.4u to=1.5u
 meas tran m450_pp pp v(out) from=1.4u to=1.5u
 echo "m450_mean = $&m450_mean"
 echo "m450_pp = $&m450_pp"
@@ -47,7 +50,8 @@ reset
 alter cload = 1e-18
 alter @vs[sin] = [ 0 0.1 10e6 ]
 tran 100p 1.5u
-meas tran m10nl_mean avg v(out) from=1.4u to=1.5u
+let signal = v(out) - v(ref)
+meas tran m10nl_mean avg signal from=1.4u to=1.5u
 meas tran m10nl_pp pp v(out) from=1.4u to=1.5u
 echo "m10nl_mean = $&m10nl_mean"
 echo "m10nl_pp = $&m10nl_pp"

@@ -2,8 +2,9 @@
 .include cells/kabenv.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 inp inn en pd out kabenv
+Xdut vdd 0 inp inn en pd out ref kabenv
 Cload out 0 2p
+Cref ref 0 2p
 Vs sp sn dc 0 ac 1
 Rsp sp inp 50
 Rsn sn inn 50

@@ -327,3 +327,47 @@ proc measure::bandwidth {frequencies ratios} {
     puts "note: no run fell 3 dB, f3db_mhz is a lower bound"
     return $previousf
 }
+
+# Mean of each bit over the tenth of a period just before its last 2 %, as a slicer would
+# sample it, so the next bit's edge never enters the window.
+proc measure::bit_levels {times values period count start} {
+    set levels {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        set stop [expr {$start + ($bit + 0.98) * $period}]
+        lappend levels [lindex [window $times $values [expr {$stop - 0.1 * $period}] $stop] 0]
+    }
+    return $levels
+}
+
+# eye opening in percent: lowest 1-bit level less highest 0-bit level, over the lowest 1-bit level
+proc measure::eye {levels pattern} {
+    if {[llength $levels] != [llength $pattern]} {
+        error "[llength $levels] bit levels for a [llength $pattern] bit pattern"
+    }
+    set ones {}; set zeros {}
+    foreach level $levels bit $pattern {
+        if {$bit} {lappend ones $level} else {lappend zeros $level}
+    }
+    if {[llength $ones] == 0 || [llength $zeros] == 0} {
+        error "an eye needs both 1 and 0 bits"
+    }
+    set low [tcl::mathfunc::min {*}$ones]
+    if {$low <= 0} {
+        error "the lowest 1-bit level is not above zero"
+    }
+    return [expr {100.0 * ($low - [tcl::mathfunc::max {*}$zeros]) / $low}]
+}
+
+# time from start until the waveform stays within band of zero
+proc measure::recovery {times values band start} {
+    set last $start
+    foreach t $times v $values {
+        if {$t >= $start && abs($v) > $band} {
+            set last $t
+        }
+    }
+    if {$last >= [lindex $times end]} {
+        error "the waveform is still outside $band of zero at its end"
+    }
+    return [expr {$last - $start}]
+}

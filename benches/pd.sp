@@ -3,8 +3,9 @@
 
 .param enable=1
 Vdd vdd 0 {vdd}
-Xdut vdd 0 inp inn en pd out kabenv
-Cload out 0 2p
+Xdut vdd 0 inp inn en pd out ref kabenv
+Cout out 0 2p
+Cref ref 0 2p
 Vs sp sn dc 0
 Rsp sp inp 50
 Rsn sn inn 50

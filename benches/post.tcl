@@ -11,19 +11,17 @@ proc post::table {folder name} {
 }
 
 proc post::flat {folder figures} {
-    lassign [measure::need $figures base_mean m10_mean m10_pp m450_mean m450_pp m10nl_mean m10nl_pp] \
-        base m10 pp10 m450 pp450 m10nl pp10nl
-    set out10 [expr {$m10 - $base}]
-    set out450 [expr {$m450 - $base}]
-    set out10nl [expr {$m10nl - $base}]
+    lassign [measure::need $figures zero_mean m10_mean m10_pp m450_mean m450_pp m10nl_mean m10nl_pp] \
+        zero out10 pp10 out450 pp450 out10nl pp10nl
     foreach value [list $out10 $out450 $out10nl] {
         if {$value <= 0} {
-            error "an output is not above the baseline"
+            error "an output is not above REF"
         }
     }
     set ripple10 [expr {100.0 * $pp10 / $out10}]
     set ripple450 [expr {100.0 * $pp450 / $out450}]
     return [dict create \
+        zero_mv [expr {1000.0 * abs($zero)}] \
         gain_vv [expr {$out450 / 0.1}] \
         ratio_db [measure::db [expr {$out450 / $out10}]] \
         ripple10_pct $ripple10 \
@@ -34,15 +32,10 @@ proc post::flat {folder figures} {
 
 proc post::conform {folder figures} {
     set inputs {0.005 0.01 0.02 0.04 0.08 0.16}
-    lassign [measure::need $figures base_mean] base
-    set outputs {}
-    foreach name {m5 m10 m20 m40 m80 m160} {
-        lassign [measure::need $figures ${name}_mean] value
-        lappend outputs [expr {$value - $base}]
-    }
+    set outputs [measure::need $figures m5_mean m10_mean m20_mean m40_mean m80_mean m160_mean]
     set result [dict create error_db [measure::conformance [lrange $inputs 2 end] [lrange $outputs 2 end] 0.02 0.16]]
 
-    # the 30 dB stretch figure is left out, with a note, where the 5 mV output is not above the baseline
+    # the 30 dB stretch figure is left out, with a note, where the 5 mV output is not above REF
     if {[catch {measure::conformance $inputs $outputs 0.005 0.16} wide]} {
         puts "note: error30_db not computed: $wide"
     } else {
@@ -57,8 +50,21 @@ proc post::rectos {folder figures} {
     return [dict create offset_mv [expr {1000.0 * $crossing}] deadzone_mv [expr {1000.0 * $width}]]
 }
 
+# the source's envelope, peak to peak, before the fall, before the rise and at the end
+proc post::check_steps {figures amplitude tag} {
+    lassign [measure::need $figures src${tag}_high src${tag}_low src${tag}_final] high low final
+    foreach {name value expected} [list high $high [expr {2.0 * $amplitude}] low $low [expr {0.2 * $amplitude}] \
+            final $final [expr {2.0 * $amplitude}]] {
+        if {abs($value - $expected) > 0.03 * $expected} {
+            error "the $tag mV step's $name envelope is $value V peak to peak, not $expected"
+        }
+    }
+}
+
 # levels before and after each step, then the worst transition over both level pairs
 proc post::step {folder figures} {
+    check_steps $figures 0.1 100
+    check_steps $figures 0.16 160
     set rise 0.0; set fall 0.0; set overshoot 0.0
     foreach file {step_100.txt step_160.txt} {
         lassign [table $folder $file] times values
@@ -72,21 +78,25 @@ proc post::step {folder figures} {
     return [dict create rise_us [expr {1e6 * $rise}] fall_us [expr {1e6 * $fall}] overshoot_pct $overshoot]
 }
 
+# Worst settling over the floating-source runs, and over the AC-coupled ones. An AC-coupled
+# run that has not settled by the end of its window gets the window length as a lower bound,
+# so its own row fails without voiding the floating-source figure.
 proc post::enable {folder figures} {
-    lassign [measure::need $figures base_mean] base
     set worst 0.0
     foreach file {enable_20.txt enable_100.txt enable_160.txt} {
         lassign [table $folder $file] times values
         set final [lindex [measure::window $times $values 4.0e-6 4.2e-6] 0]
-        set worst [expr {max($worst, [measure::settle $times $values $base $final 1.0 0.2e-6])}]
+        set worst [expr {max($worst, [measure::settle $times $values 0.0 $final 1.0 0.2e-6])}]
     }
-    # An AC-coupled run that has not settled by the end of its window gets the window
-    # length as a lower bound, so its own row fails without voiding the figure above.
-    lassign [table $folder enable_ac.txt] times values
-    set final [lindex [measure::window $times $values 4.0e-6 4.2e-6] 0]
-    if {[catch {measure::settle $times $values $base $final 1.0 0.2e-6} coupled]} {
-        puts "note: AC-coupled run not settled ($coupled), settle_ac_us is a lower bound"
-        set coupled [expr {[lindex $times end] - 0.2e-6}]
+    set coupled 0.0
+    foreach file {enable_ac20.txt enable_ac100.txt enable_ac160.txt} {
+        lassign [table $folder $file] times values
+        set final [lindex [measure::window $times $values 4.0e-6 4.2e-6] 0]
+        if {[catch {measure::settle $times $values 0.0 $final 1.0 0.2e-6} settle]} {
+            puts "note: $file not settled ($settle), settle_ac_us is a lower bound"
+            set settle [expr {[lindex $times end] - 0.2e-6}]
+        }
+        set coupled [expr {max($coupled, $settle)}]
     }
     return [dict create settle_us [expr {1e6 * $worst}] settle_ac_us [expr {1e6 * $coupled}]]
 }
@@ -148,13 +158,12 @@ proc post::startup {folder figures} {
 }
 
 proc post::bw {folder figures} {
-    lassign [measure::need $figures base_mean f10_mean] base f10
-    set reference [expr {$f10 - $base}]
+    lassign [measure::need $figures f10_mean] reference
     set frequencies {}; set ratios {}
     foreach f {450 700 900 1200} {
         lassign [measure::need $figures f${f}_mean] value
         lappend frequencies $f
-        lappend ratios [expr {($value - $base) / $reference}]
+        lappend ratios [expr {$value / $reference}]
     }
     return [dict create f3db_mhz [measure::bandwidth $frequencies $ratios]]
 }
@@ -172,6 +181,78 @@ proc post::headroom {folder figures} {
     }
     puts "note: smallest margin on [lindex $worst 0]"
     return [dict create min_margin_mv [lindex $worst 1]]
+}
+
+# On-off keying: the eye at each amplitude, and the time back to within 5 mV of zero after
+# the 160 mV bits and after the 1 V burst. The source is checked on and fully off first.
+proc post::onoff {folder figures} {
+    foreach {tag amplitude} {20 0.02 160 0.16 1000 1.0} {
+        lassign [measure::need $figures src${tag}_on src${tag}_off] on off
+        if {abs($on - 2.0 * $amplitude) > 0.03 * 2.0 * $amplitude || $off > 1e-6} {
+            error "the $tag mV source is $on V peak to peak on and $off off"
+        }
+    }
+    set pattern {1 1 0 1 0 0}
+    set eye Inf
+    foreach tag {20 160} {
+        lassign [table $folder onoff_$tag.txt] times values
+        set levels [measure::bit_levels $times $values 2e-6 [llength $pattern] 0.0]
+        set opening [measure::eye $levels $pattern]
+        puts "note: $tag mV bit levels [lmap level $levels {format %.4f $level}]"
+        set eye [expr {min($eye, $opening)}]
+    }
+
+    # the last 1 bit of the pattern ends at 8 us
+    lassign [table $folder onoff_160.txt] times values
+    if {[catch {measure::recovery $times $values 5e-3 8.01e-6} after_bits]} {
+        puts "note: not back within 5 mV after the 160 mV bits ($after_bits), recover160_us is a lower bound"
+        set after_bits [expr {[lindex $times end] - 8.01e-6}]
+    }
+    lassign [table $folder onoff_burst.txt] times values
+    if {[catch {measure::recovery $times $values 5e-3 2.01e-6} after_burst]} {
+        puts "note: not back within 5 mV after the burst ($after_burst), recover_us is a lower bound"
+        set after_burst [expr {[lindex $times end] - 2.01e-6}]
+    }
+    return [dict create eye_pct $eye recover_us [expr {1e6 * $after_burst}] recover160_us [expr {1e6 * $after_bits}]]
+}
+
+# A common-mode output at or below 1 uV is taken as 1 uV, so the rejection is then a lower bound.
+proc post::cm {folder figures} {
+    lassign [measure::need $figures diff_mean cm_mean diff_src cm_src] differential common sources(diff) sources(cm)
+    foreach name {diff cm} {
+        if {abs($sources($name) - 0.2) > 0.006} {
+            error "the $name tone is $sources($name) V peak to peak, not 0.2"
+        }
+    }
+    if {$differential <= 0} {
+        error "the differential tone gives no output above REF"
+    }
+    if {abs($common) < 1e-6} {
+        puts "note: common-mode output under 1 uV, rejection_db is a lower bound"
+        set common 1e-6
+    }
+    return [dict create rejection_db [measure::db [expr {$differential / abs($common)}]]]
+}
+
+proc post::standby {folder figures} {
+    lassign [measure::need $figures idd_standby] current
+    return [dict create idd_ua [expr {1e6 * abs($current)}]]
+}
+
+# every Tian probe pair that the deck wrote, tian_NAME_voltage.txt and tian_NAME_current.txt
+proc post::loops {folder figures} {
+    set result [dict create]
+    foreach path [lsort [glob -nocomplain -directory $folder tian_*_voltage.txt]] {
+        set name [string range [file tail $path] 5 end-12]
+        lassign [table $folder tian_${name}_voltage.txt] frequencies ar ai - br bi
+        lassign [table $folder tian_${name}_current.txt] - cr ci - dr di
+        set gains [measure::tian $ar $ai $br $bi $cr $ci $dr $di]
+        dict set result pm_${name}_deg [measure::phase_margin $frequencies $gains]
+    }
+    if {[dict size $result] == 0 && ![dict exists $figures loops_kicked]} {
+        error "no Tian probe tables and no kicked loops in the run"
+    }
+    return $result
 }
 
 proc post::main {argv} {

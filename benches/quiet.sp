@@ -2,8 +2,9 @@
 .include cells/kabenv.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 inp inn en pd out kabenv
+Xdut vdd 0 inp inn en pd out ref kabenv
 Cload out 0 2p
+Cref ref 0 2p
 
 * 100 ohm floating source in two halves; the common-mode kick enters at the midpoint through 10 pF
 Vsp sp sm pwl(0 0 100n 0 100.1n 25m 101n 25m 101.1n 0)

@@ -3,88 +3,118 @@
 .subckt kabenv_ota VDD VSS INP INN OUTP OUTN CMS CMI IBIAS VCMI VCMO ENA ENA_B
 
 * local bias from the 20 uA reference
-XMnb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode, 20 uA
-XMnboff IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down clamp
+* A wide reference diode keeps the overdrive of every sink low, since the Rw tuning
+* sinks sit near 0.3 V at ss_cold.
+XMbias IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMbias_off IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output cascode gate
-XMcp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.8 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ narrow so its VSG exceeds the mirror's by a VDSAT
-XMcps VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA sink
-XMcpoff VCP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down clamp
+XMcasc_bias VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.85 l=0.8 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ narrow so its VSG exceeds the mirror's by a VDSAT
+XMcasc_sink VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMcasc_off VCP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input bias to VCMI
-XRbp INP VCMI VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm, keeps the 100 ohm source unloaded
-XRbn INN VCMI VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm
+XRbias_p INP VCMI VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm keeps the 100 ohm source unloaded
+XRbias_n INN VCMI VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * input pair, degenerated to VSS with no tail
-XM1p BP INP SP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.04 as=1.56 pd=10.08 ps=12.54 $ 250 uA, 0.1 V overdrive
-XM1n BN INN SN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.04 as=1.56 pd=10.08 ps=12.54 $ 250 uA, 0.1 V overdrive
-XMdegp SP VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=23.16 ps=29.74 $ triode, about 350 ohm, gate on VCMI
-XMdegn SN VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=23.16 ps=29.74 $ triode, about 350 ohm, gate on VCMI
+* The degeneration geometry is replicated by VCMI in kabenv_bias and must change with it.
+XMpair_p drain_p INP source_p VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMpair_n drain_n INN source_n VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMdeg_p source_p VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ triode, about 350 ohm
+XMdeg_n source_n VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ triode, about 350 ohm
 
-* gyrator-C load, positive half
-XM4p BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.12 as=4.16 pd=27.24 ps=33.62 $ CS device and mirror input, 250 uA at 0.2 V overdrive
-XM5p VDD GP AP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ follower, wide for a small VGS
-XMwp GP VSS SHP VDD sky130_fd_pr__pfet_01v8 w=1 l=1.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode Rw, sets the zero with the follower gate
-XRupp VDD SHP VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm level shift, half of VSD4 onto the follower gate
-XRshp SHP BP VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm, matched to the top
-XCgp BP VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF gyrator C, flat to 450 MHz with Rw
-XM5sp AP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA follower sink
-XMaoffp AP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down clamp
+* gyrator-C load
+* The CS device is also the mirror input. Its gate is driven by the follower, whose gate
+* sees the drain through the shift divider and Rw. The divider resistors set the DC level
+* only (k = 0.33, so VSD of the CS device is three times its VSG less the follower VGS),
+* and its MIMs set the loop's AC ratio (2/3), so headroom and Q are chosen apart.
+XMload_p drain_p mirror_p VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ L=0.25 so gds does not damp the gyrator
+XMload_n drain_n mirror_n VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ L=0.25 so gds does not damp the gyrator
+XRtop_p VDD shift_p VSS sky130_fd_pr__res_high_po w=0.35 l=35.5 $ 33 kOhm
+XRtop_n VDD shift_n VSS sky130_fd_pr__res_high_po w=0.35 l=35.5 $ 33 kOhm
+XRbot_p shift_p drain_p VSS sky130_fd_pr__res_high_po w=0.35 l=72.2 $ 67 kOhm
+XRbot_n shift_n drain_n VSS sky130_fd_pr__res_high_po w=0.35 l=72.2 $ 67 kOhm
+XCtop_p VDD shift_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF
+XCtop_n VDD shift_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF
+XCbot_p shift_p drain_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
+XCbot_n shift_n drain_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
+XCdrain_p drain_p VDD sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60 fF
+XCdrain_n drain_n VDD sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60 fF
 
-* gyrator-C load, negative half
-XM4n BN AN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.12 as=4.16 pd=27.24 ps=33.62 $ CS device and mirror input, 250 uA at 0.2 V overdrive
-XM5n VDD GN AN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ follower, wide for a small VGS
-XMwn GN VSS SHN VDD sky130_fd_pr__pfet_01v8 w=1 l=1.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode Rw, sets the zero with the follower gate
-XRupn VDD SHN VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm level shift, half of VSD4 onto the follower gate
-XRshn SHN BN VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm, matched to the top
-XCgn BN VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF gyrator C
-XM5sn AN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA follower sink
-XMaoffn AN ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down clamp
+* Rw and its tuning diode
+* Rw's gate sits one diode VSG below its own source, so its conductance is a fixed
+* multiple (2) of the diode's gm at 5 uA. That follows the bias like gm of the CS
+* device, which holds the loop's Q over the corners. Both share a well on the shift node.
+XMrw_p gate_p tune_p shift_p shift_p sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMrw_n gate_n tune_n shift_n shift_n sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMtune_p tune_p tune_p shift_p shift_p sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtune_n tune_n tune_n shift_n shift_n sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMtune_sink_p tune_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtune_sink_n tune_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCgate_p gate_p VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF
+XCgate_n gate_n VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF
+
+* followers in isolated p-wells, body on source
+XMfollow_p VDD gate_p mirror_p mirror_p sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMfollow_n VDD gate_n mirror_n mirror_n sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMsink_p mirror_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ 50 uA
+XMsink_n mirror_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ 50 uA
+XMmirror_off_p mirror_p ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMmirror_off_n mirror_n ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* well junctions until extraction replaces them
+Xwell_p mirror_p VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+Xwell_n mirror_n VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+Xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60 $ deep n-well on VDD
 
 * cascode output mirrors
-XM6p CP AP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.12 as=4.16 pd=27.24 ps=33.62 $ 1:1 copy of M4
-XM7p OUTP VCP CP VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.12 as=4.16 pd=27.24 ps=33.62 $ cascode
-XM6n CN AN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.12 as=4.16 pd=27.24 ps=33.62 $ 1:1 copy of M4
-XM7n OUTN VCP CN VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.12 as=4.16 pd=27.24 ps=33.62 $ cascode
+XMcopy_p copy_p mirror_p VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMcopy_n copy_n mirror_n VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMcasc_p OUTP VCP copy_p VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMcasc_n OUTN VCP copy_n VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * output sinks: a tracking part and a CMFB part
-* The tracking sinks copy 80 % of the mirror output through 1/10 replicas of M6 on both
-* halves, so the differential signal cancels in RD and the CMFB only trims the spread.
-XMrp RC AP VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ 1/10 of M6
-XMrn RC AN VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ 1/10 of M6
-XMrc RD VCP RC VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.7 as=1.39 pd=5.38 ps=10.76 $ cascode, holds the replicas at the VSD of M6
-XMrd RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica diode, 1/4 of a tracking sink
-XMrdoff RD ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down clamp
-XMsfp OUTP RD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.48 $ 4x the replica diode, 80 % of the output current
-XMsfn OUTN RD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.48 $ 4x the replica diode
-XMscp OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 from CMC, trims the last 20 %
-XMscn OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 from CMC
+* The tracking sinks copy 80 % of the mirror output through 1/10 replicas of the copy
+* devices on both halves, so the differential signal cancels in track_d and the CMFB
+* only trims the spread.
+XMtrack_p track_c mirror_p VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMtrack_n track_c mirror_n VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMtrack_casc track_d VCP track_c VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XMtrack_diode track_d track_d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtrack_off track_d ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsink_track_p OUTP track_d VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMsink_track_n OUTN track_d VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMsink_cm_p OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_cm_n OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output clamps to VDD in power-down. Left floating, the outputs and the coupling caps charge
 * by leakage for microseconds, which shows as supply current long after PD rises.
-XMooffp OUTP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
-XMooffn OUTN ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
+XMout_off_p OUTP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMout_off_n OUTN ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * split load R_L, midpoint is the CM sense
-XRlp OUTP CMS VSS sky130_fd_pr__res_high_po w=0.69 l=11 $ 5.2 kOhm half load, 2.7 V/V
-XRln CMS OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=11 $ 5.2 kOhm half load, 2.7 V/V
+XRload_p OUTP CMS VSS sky130_fd_pr__res_high_po w=0.69 l=8.92 $ 4.2 kOhm
+XRload_n CMS OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=8.92 $ 4.2 kOhm
 
 * CMFB amplifier
-XMca CA CMI CT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ sense side, wide for a low VGS
-XMcb VDD VCMO CT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ reference side
+XMcm_sense cm_diode CMI cm_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sense side, wide for a low VGS
+XMcm_ref VDD VCMO cm_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ reference side
 * A poly tail, since a mirrored tail needs 0.2 V that the pair leaves it only at tt.
-XRct CT CTOFF VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 $ 12.5 kOhm, 20 uA at tt
-XMctoff CTOFF ENA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
-XMcd CA CA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS diode, short so the CA pole stays high
-XMcm CMC CA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:4, 40 uA keeps the CMC pole above the loop crossover
-XMci CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB output diode
-XMcioff CMC ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down clamp
+XRcm_tail cm_tail cm_switch VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 $ 12.5 kOhm, 20 uA at tt
+XMcm_switch cm_switch ENA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcm_diode cm_diode cm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short so the diode pole stays high
+XMcm_copy CMC cm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1:6, range for a fifth of the output current at ss_cold
+XMcm_out CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcm_off CMC ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire estimates
 Cw_outp OUTP VSS 10f
 Cw_outn OUTN VSS 10f
-Cw_ap AP VSS 5f
-Cw_an AN VSS 5f
-Cw_bp BP VSS 5f
-Cw_bn BN VSS 5f
+Cw_mirror_p mirror_p VSS 5f
+Cw_mirror_n mirror_n VSS 5f
+Cw_drain_p drain_p VSS 5f
+Cw_drain_n drain_n VSS 5f
+Cw_gate_p gate_p VSS 2f
+Cw_gate_n gate_n VSS 2f
 .ends kabenv_ota

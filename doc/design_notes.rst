@@ -50,6 +50,47 @@ VCMO from a PMOS replica
    output needs equal room above and below, so VCMO is now half the supply from a matched poly
    divider, switched off in power-down.
 
+Headroom and Q tied by one divider
+   The follower gate's level shift came from a resistive divider, so the ratio that set M4's VSD
+   also set the loop's AC ratio k, and the divider's 25 kOhm source resistance sat in series with
+   Rw. At ss the load device left saturation for every ratio we tried, and with an isolated-well
+   follower ss_cold peaked 16 to 20 dB. MIM capacitors now sit across both legs of the divider
+   (100 fF top, 200 fF bottom), so the resistors (33 and 67 kOhm) set only the DC level and the
+   capacitor ratio sets the AC ratio. A grounded MIM at the follower gate without the divider caps
+   put a pole near 250 MHz, so that route was dropped.
+
+Gyrator loop damped by a short load device
+   At L=0.15 the CS device has a gm/gds near 6.5, so the loop's DC gain was about 3 and pinned Q
+   near 1 whatever Rw was. The load and mirror copies are now L=0.25.
+
+Rw with its gate on VSS
+   A triode PMOS with its gate on VSS measured 49 kOhm at ss_cold against 12 to 16 kOhm at the
+   other corners, because its source sits only about 0.3 V above the PMOS threshold there. Its
+   gate now comes from a PMOS diode at 5 uA hanging from the same shift node, in a shared well
+   with its body on its source, so Rw's conductance is twice the diode's gm and tracks gm4. Rw
+   reads 5.8, 6.6, 7.3 and 9.2 kOhm at ff, tt, ss and ss_cold (ota_ac bench). The diode at L=0.15
+   did not track the triode device (17 to 39 kOhm), and with its body on VDD its sink left
+   saturation at ss_cold.
+
+Follower width against the CS device's headroom
+   A narrow follower raised its VGS, so VSG4 - VGS5 was 62 mV at ss against 280 mV at ss_cold, and
+   with the divider's gain of 3 the load device left saturation at ss. The follower is 8 um in an
+   isolated p-well with its body on its source, and k is 0.33.
+
+CMFB copy ratio
+   With the CMFB output copied 1:8 the common-mode loop had 38 degrees of margin at tt, and a 1 pF
+   MIM on CMC made it worse (24 degrees). At 1:6 it has 51 degrees at tt but 42 at ff, and the
+   output common mode sits 50 to 58 mV from VCMO at ss, ss_cold and ff, because the loop gain is
+   low. Both are open.
+
+Power-down state that does not converge
+   With the isolated-well follower, the diode-referenced Rw and the MIMs across the level-shift
+   divider, every whole-macro transient that starts in power-down or standby (pd, standby and
+   enable) stops within a few picoseconds with "timestep too small" (scratch runs at tt). Runs
+   that start enabled are not affected. A 1 TOhm shunt on every node (ngspice's rshunt) did not
+   help. The nodes that float with ENA low (the follower gate, the tune diode, the divider's
+   midpoint) are the suspects and need their own power-down clamps.
+
 Bias
 ----
 
@@ -104,6 +145,13 @@ Leakage at ff and 125 C
    as 6 uA after 3 us, so they are clamped to VDD. The pd bench reads 3.1 uA at ff and 125 C in the
    sign-off run recorded in the README.
 
+Replica cell with a dead zone
+   The idle-point servo moved from the signal path to a quarter-scale replica cell, which also
+   supplies IREP for REF. The replica's sense device sits at the 0.42 um minimum width, so its
+   ratio to the sum diode is 0.17 against 0.15 in the main cells, and the main cells no longer
+   trim their own idle point. The rectos bench (tt, no mismatch) shows a 32 mV dead zone. The
+   replica's sum diode must be widened to match the 0.15 ratio and retuned for a slight overlap.
+
 Benches
 -------
 
@@ -131,3 +179,15 @@ Gyrator variant that oscillated
    1.1 V at the other corners: the gyrator oscillated. The variant was dropped, and the OTA keeps
    its tt tuning, which still loses 24 dB at 450 MHz at ss. A replica-biased gate for Rw, so its
    resistance stops moving 5:1 over the corners, is the next thing to try.
+
+Step stimulus that ramped past the run
+   ngspice's pwl() in a B source extends its last segment, and the step deck ended on the 10 ns
+   step up, so from 3.51 us the envelope grew by 90 times the high level each microsecond and the
+   final level was read from an output driven far past full scale. Every pwl() envelope now ends
+   with a flat segment past the run, and the step bench checks the source's envelope before the
+   fall, before the rise and at the end, so the run fails if the stimulus is not what it says.
+
+On-off keying bench aborted
+   The onoff deck (2 us bits, pattern 1 1 0 1 0 0 at 20 and 160 mV, then a 1 V burst) stopped at
+   0.15 us at tt with "timestep too small" after 15 minutes of CPU. The deck stays in benches/, but
+   it is left out of signoff/kabenv.toml until the cause is found, so its two rows are open.

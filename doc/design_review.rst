@@ -104,6 +104,75 @@ Second review
      - serious
      - Signal figures subtract a baseline from a separate run, which a user cannot obtain, and no
        row limits its spread.
-     - Not built yet. The planned fix is a reference pin from a matched replica of the rectifier
-       output and peak detector, with figures taken as OUT minus that pin under mismatch.
-     - None yet, listed.
+     - REF, a quarter-scale replica of the peak detector fed by a replica of the rectifier's idle
+       output current. Every chain bench now reads OUT minus REF, and no bench runs a baseline.
+     - flat prints OUT minus REF with no carrier (row zero_level) at every corner, and its gain
+       and ripple under 10 mismatch samples (rows function_mismatch and ripple_mismatch).
+
+Revision 2
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - R9
+     - moderate
+     - Rw with its gate on VSS has its least resistance there, highest at ss_cold, so a tuning loop can only raise it.
+     - Rw's gate comes from a PMOS diode on the same shift node instead of a loop, so its conductance tracks the CS device's gm at every corner.
+     - ota_ac at every corner prints rw_kohm, flat_db and peaking_db (rows ota_flat, ota_peaking). Of the crossings, only ff at 125 C and 1.62 V was run, for the OTA alone.
+   * - R10
+     - serious
+     - A precharge started by ENA runs before the reference and VCMI exist, so 100 pF a side is not precharged.
+     - kabenv_pre starts on RGOOD from the reference and ends when both inputs are within 10 mV of VCMI, with a timeout.
+     - enable with 100 pF a side from discharged capacitors at 20, 100 and 160 mV (row enable_ac_coupled).
+   * - R11
+     - serious
+     - No plain MOS switch passes VCMI at 1.62 V and -40 C.
+     - The precharge buffer drives INP and INN through its own PMOS and NMOS output devices, off outside PRE.
+     - enable_ac_coupled at ss_cold. The crossings were not run for it.
+   * - R12
+     - serious
+     - A constant-gm discharge spreads 2.3 times over the corners, so fall and ripple cannot both hold.
+     - Not built yet: the discharge still comes from the constant-gm reference.
+     - flat (ripple with and without load) and step at every corner.
+   * - R13
+     - serious
+     - Rectifier offset makes alternate peaks differ, so ripple fails in most mismatch samples.
+     - The ripple budget holds a term for it.
+     - flat under 10 fixed-seed samples at tt (row ripple_mismatch).
+   * - R14
+     - moderate
+     - A starved-inverter delay spreads 2.3 times, wider than the precharge window.
+     - PRE ends by sensing the inputs, with a timeout.
+     - enable_ac_coupled at every corner.
+   * - R15
+     - moderate
+     - With EN high during a supply ramp a timed PRE ends before the buffer works.
+     - PRE waits for RGOOD.
+     - startup's supply-ramp case with EN high and 100 pF a side, discharged (figure pre_ramp_us).
+   * - R16
+     - serious
+     - The step bench's pwl() envelope ramped past its last point to about 9 V.
+     - Every pwl() envelope ends flat past the run, and step checks its source's envelope at each level.
+     - step at every corner. The onoff bench, which turns the carrier fully off after 20 mV, 160 mV and 1 V bursts, aborts at tt and is left out, listed.
+   * - R17
+     - moderate
+     - A common-mode input tone reads as signal at about two thirds of a differential one.
+     - Not decided yet: neither the OTA nor the rectifier rejects common mode.
+     - cm at every corner (stretch row cm_rejection).
+   * - R18
+     - moderate
+     - Standby draws 0.48 mA against the 150 uA budget.
+     - Only the reference and what enable needs stay on in standby.
+     - standby at tt and ff (row standby_current).
+   * - R19
+     - serious
+     - The active inductor's Q is not held by Rw, and the divider ties the follower's DC level to the loop's AC ratio.
+     - MIMs across the level-shift divider set the AC ratio apart from the DC level, Rw tracks gm4 through a diode-referenced gate, and the follower sits in an isolated p-well.
+     - ota_ac at every corner: peaking_db, flat_db and gain_db (rows ota_peaking and ota_flat).

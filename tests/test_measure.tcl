@@ -150,16 +150,28 @@ check "bandwidth below the first run" {measure::bandwidth {700 900} {0.5 0.4}} \
     [expr {pow(10, 1 + (-3.0) / (20 * log10(0.5)) * (log10(700) - 1))}] 1e-6
 
 # worst-of figures pick the worse in either order
-set flat [dict create base_mean 0.2 m10_mean 0.4 m10_pp 0.008 m450_mean 0.38 m450_pp 0.002 m10nl_mean 0.4 m10nl_pp 0.012]
+set flat [dict create zero_mean -0.0012 m10_mean 0.2 m10_pp 0.008 m450_mean 0.18 m450_pp 0.002 m10nl_mean 0.2 m10nl_pp 0.012]
 check "flat gain" {dict get [post::flat . $flat] gain_vv} 1.8 1e-9
 check "flat ratio" {dict get [post::flat . $flat] ratio_db} [expr {20 * log10(0.18 / 0.2)}] 1e-9
+check "flat zero level as a magnitude in mV" {dict get [post::flat . $flat] zero_mv} 1.2 1e-9
 check "flat ripple worst at 10 MHz" {dict get [post::flat . $flat] ripple_pct} 4.0 1e-9
 dict set flat m10_pp 0.001
 dict set flat m450_pp 0.0054
 check "flat ripple worst at 450 MHz" {dict get [post::flat . $flat] ripple_pct} 3.0 1e-9
 check "flat ripple with no load" {dict get [post::flat . $flat] ripple_noload_pct} 6.0 1e-9
-dict set flat m450_mean 0.15
-fails "flat output below baseline fails" {post::flat . $flat} "*not above the baseline*"
+dict set flat m450_mean -0.01
+fails "flat output below REF fails" {post::flat . $flat} "*not above REF*"
+fails "flat without its zero run fails" {post::flat . [dict remove $flat zero_mean]} "figure zero_mean is missing"
+
+# conformance from OUT minus REF, and the 30 dB figure left out when 5 mV gives nothing
+set conform [dict create m5_mean 0.01 m10_mean 0.02 m20_mean 0.04 m40_mean 0.08 m80_mean 0.16 m160_mean 0.32]
+check "conform of a line" {dict get [post::conform . $conform] error_db} 0.0 1e-9
+dict set conform m20_mean [expr {0.04 * pow(10, 0.5 / 20)}]
+# four points evenly spaced in dB: the fit's hat matrix carries 0.4 of the first point's 0.5 dB onto the second
+check "conform residual" {dict get [post::conform . $conform] error_db} 0.2 1e-6
+dict set conform m5_mean -0.001
+check "conform without the 30 dB figure" {dict exists [post::conform . $conform] error30_db} 0
+
 check "pd worst with EN high" {dict get [post::pd . [dict create idd_en_high -2e-6 idd_en_low -1e-6]] idd_ua} 2.0 1e-9
 check "pd worst with EN low" {dict get [post::pd . [dict create idd_en_high -1e-6 idd_en_low -3e-6]] idd_ua} 3.0 1e-9
 check "power worst with a carrier" {dict get [post::power . [dict create idle_idd -2e-3 idle_vdd 1.8 full_idd -3e-3 full_vdd 1.8]] active_mw} 5.4 1e-9
@@ -190,10 +202,14 @@ foreach {first second} {100 160 160 100} {
         }
         table $folder step_$name.txt $times $values
     }
-    check "step fall worst ($first first)" {dict get [post::step $folder {}] fall_us} [expr {0.2 * log(9.0)}] 2e-3
-    check "step rise worst ($first first)" {dict get [post::step $folder {}] rise_us} [expr {0.1 * log(9.0)}] 2e-3
+    set sources [dict create src100_high 0.2 src100_low 0.02 src100_final 0.2 src160_high 0.32 src160_low 0.032 src160_final 0.32]
+    check "step fall worst ($first first)" {dict get [post::step $folder $sources] fall_us} [expr {0.2 * log(9.0)}] 2e-3
+    check "step rise worst ($first first)" {dict get [post::step $folder $sources] rise_us} [expr {0.1 * log(9.0)}] 2e-3
 }
-fails "step without its tables fails" {post::step [scratch] {}} "no table*"
+fails "step without its tables fails" {post::step [scratch] $sources} "no table*"
+# an envelope that keeps ramping after the last step, as a B source's pwl() does without a flat end
+fails "step with a ramping source fails" {post::step $folder [dict set sources src160_final 9.0]} "*final envelope*"
+fails "step without its source figures fails" {post::step $folder {}} "figure src100_high is missing"
 
 # Tian probe on a two-pole loop of known phase margin, simulated in ngspice
 proc tian_case {capacitance} {
@@ -237,6 +253,77 @@ for {set index 0} {$index <= 400} {incr index} {
 }
 check "single pole margin" {measure::phase_margin $frequencies $negative} [expr {180 - atan(sqrt(99)) * 180 / acos(-1)}] 0.2
 check "positive feedback margin" {measure::phase_margin $frequencies $positive} [expr {-atan(sqrt(99)) * 180 / acos(-1)}] 0.2
+
+# on-off keying: bit levels, the eye and recovery
+set times {}; set values {}
+for {set index 0} {$index <= 6000} {incr index} {
+    set t [expr {$index * 1e-9}]
+    lappend times $t
+    lappend values [expr {$t < 2e-6 ? 0.3 : ($t < 4e-6 ? 0.05 : 0.28)}]
+}
+check "first bit level" {lindex [measure::bit_levels $times $values 2e-6 3 0.0] 0} 0.3 1e-9
+check "second bit level" {lindex [measure::bit_levels $times $values 2e-6 3 0.0] 1} 0.05 1e-9
+check "eye over the lowest 1 bit" {measure::eye {0.3 0.05 0.28} {1 0 1}} [expr {100 * 0.23 / 0.28}] 1e-9
+check "eye, other order" {measure::eye {0.28 0.3 0.06 0.05} {1 1 0 0}} [expr {100 * 0.22 / 0.28}] 1e-9
+check "closed eye is negative" {measure::eye {0.1 0.2} {1 0}} -100.0 1e-9
+fails "eye with a short level list fails" {measure::eye {0.3 0.05} {1 0 1}} "2 bit levels*"
+fails "eye without zeros fails" {measure::eye {0.3 0.3} {1 1}} "*both 1 and 0*"
+set decay {}
+foreach t $times {
+    lappend decay [expr {$t < 1e-6 ? 0.5 : max(-0.002, 0.5 - 0.2e6 * ($t - 1e-6))}]
+}
+check "recovery of a 0.2 V/us slew" {measure::recovery $times $decay 5e-3 1e-6} 2.475e-6 2e-9
+fails "no recovery fails" {measure::recovery $times $decay 5e-3 0.0 ; measure::recovery $times [lrepeat [llength $times] 0.01] 5e-3 1e-6} "*still outside*"
+
+proc onoff_case {low160} {
+    set folder [scratch]
+    set times {}
+    for {set index 0} {$index <= 12000} {incr index} {lappend times [expr {$index * 1e-9}]}
+    foreach {name one zero} [list 20 0.04 0.002 160 0.32 $low160] {
+        set values {}
+        foreach t $times {
+            set bit [lindex {1 1 0 1 0 0} [expr {min(5, int($t / 2e-6))}]]
+            lappend values [expr {$bit ? $one : $zero}]
+        }
+        table $folder onoff_$name.txt $times $values
+    }
+    set values {}
+    foreach t [lrange $times 0 5000] {lappend values [expr {$t < 3e-6 ? 0.5 : 0.001}]}
+    table $folder onoff_burst.txt [lrange $times 0 5000] $values
+    return $folder
+}
+set sources [dict create src20_on 0.04 src20_off 0 src160_on 0.32 src160_off 0 src1000_on 2.0 src1000_off 0]
+check "onoff eye worst at 20 mV" {dict get [post::onoff [onoff_case 0.004] $sources] eye_pct} 95.0 1e-6
+check "onoff eye worst at 160 mV" {dict get [post::onoff [onoff_case 0.064] $sources] eye_pct} 80.0 1e-6
+check "onoff recovery after the bits, lower bound" {dict get [post::onoff [onoff_case 0.064] $sources] recover160_us} 3.99 2e-3
+check "onoff recovery after the burst" {dict get [post::onoff [onoff_case 0.004] $sources] recover_us} 0.99 2e-3
+fails "onoff with a carrier left on fails" {post::onoff [onoff_case 0.004] [dict set sources src160_off 0.01]} "*160 mV source*"
+
+# common-mode rejection, and supply current as a magnitude
+check "cm rejection" {dict get [post::cm . [dict create diff_mean 0.2 cm_mean 0.002 diff_src 0.2 cm_src 0.2]] rejection_db} 40.0 1e-9
+check "cm rejection of a negative common-mode output" {dict get [post::cm . [dict create diff_mean 0.2 cm_mean -0.02 diff_src 0.2 cm_src 0.2]] rejection_db} 20.0 1e-9
+fails "cm with a halved tone fails" {post::cm . [dict create diff_mean 0.2 cm_mean 0.002 diff_src 0.2 cm_src 0.1]} "*cm tone*"
+check "standby current in uA" {dict get [post::standby . [dict create idd_standby -1.2e-4]] idd_ua} 120.0 1e-9
+
+# enable settling of OUT minus REF, worst of the floating runs and of the AC-coupled runs
+proc enable_case {taus} {
+    set folder [scratch]
+    set times {}
+    for {set index 0} {$index <= 4200} {incr index} {lappend times [expr {$index * 1e-9}]}
+    foreach name {20 100 160 ac20 ac100 ac160} tau $taus {
+        set values {}
+        foreach t $times {lappend values [expr {$t < 0.2e-6 ? 0.0 : 0.2 * (1 - exp(-($t - 0.2e-6) / $tau))}]}
+        table $folder enable_$name.txt $times $values
+    }
+    return $folder
+}
+set onedb [expr {log(1.0 / (1.0 - pow(10, -1 / 20.0)))}]
+check "enable worst floating run" {dict get [post::enable [enable_case {100e-9 300e-9 200e-9 50e-9 50e-9 50e-9}] {}] settle_us} [expr {0.3 * $onedb}] 2e-3
+check "enable worst AC-coupled run" {dict get [post::enable [enable_case {50e-9 50e-9 50e-9 100e-9 50e-9 400e-9}] {}] settle_ac_us} [expr {0.4 * $onedb}] 2e-3
+
+# loops: a Tian table pair gives pm_NAME_deg; a run with neither tables nor kicks fails
+fails "loops with nothing to judge fails" {post::loops [scratch] {}} "no Tian probe tables*"
+check "loops with kicked loops only" {dict size [post::loops [scratch] [dict create loops_kicked 1]]} 0
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

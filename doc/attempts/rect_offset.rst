@@ -45,3 +45,17 @@ coupling caps, 50 kOhm to VRB, sign-off sim at tt) the rectos bench gave -6.35 t
 3 sigma, while flatness fell to -4.5 dB and conformance to 1.18 dB, so the cut was not kept.
 The next step is a servo on a small replica cell outside the signal path, so that its errors only
 move the common mode.
+
+Attempt 5: servo moved to a quarter-scale idle replica (first cut)
+-----------------------------------------------------------------
+
+The servo and its sense copies left the signal path. A quarter-scale replica of the whole cell,
+with both inputs at a local copy of VRB, now carries the servo, and its trim of pgate also feeds
+the main DC sources, so a servo error shifts both halves alike. The replica's output also gives
+IREP for the REF pin. The nominal rectos run (`signoff sim signoff/kabenv.toml rectos --corner tt
+--samples 0 --out build/rect/rectos_tt`) gave an offset of 0 mV but a 32 mV dead zone, because the
+replica's sense ratio (0.42 um against 2.5 um, 0.17) is not the main cell's 0.15 and the main cell no
+longer trims its own idle point. The 40-sample run (`signoff sim signoff/kabenv.toml rectos --corner tt`
+on a clean clone of commit 8366913) gave -6.54 to +3.74 mV, a sigma of 1.86 mV, and dead zones
+from 3 to 39 mV. The replica's sense ratio has to be retuned for a small overlap before the
+mismatch figure means much, because a wide dead zone bends the V's arms inside the fit window.

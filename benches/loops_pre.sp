@@ -1,0 +1,50 @@
+* loops_pre: the input precharge buffer with 100 pF a side, kicked while PRE is held on
+
+Vdd vdd 0 {vdd}
+Ven enx 0 pulse(0 {vdd} 0.1u 1n 1n 1 2)
+Ren enx en 200
+Vpd pdx 0 pulse({vdd} 0 0.1u 1n 1n 1 2)
+Rpd pdx pd 200
+xbias vdd 0 en pd ib_ota ib_rect ib_pkd ib_pre vcmi vcmo vrb ena ena_b rgood kabenv_bias
+xpre vdd 0 inp inn vcmi ib_pre rgood ena ena_b pre kabenv_pre
+
+* bias receivers
+XLota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLrect ib_rect ib_rect 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLpkd ib_pkd ib_pkd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* The OTA's 20 kOhm input resistors return to a fixed 0.94 V here, so the INP side
+* starts near its target and the kick lands well inside PRE at every corner.
+Vbias_in bias_in 0 0.94
+XRbp inp bias_in 0 sky130_fd_pr__res_high_po w=0.35 l=20
+XRbn inn bias_in 0 sky130_fd_pr__res_high_po w=0.35 l=20
+Cw_inp inp 0 30f
+Cw_inn inn 0 30f
+
+* INP through 100 pF from a grounded 50 ohm half source that steps down 10 mV at 0.33 us.
+* INN is held near VSS through 50 ohm, out of the window, so PRE runs to its timeout.
+Vkick kick 0 pwl(0 0 0.33u 0 0.331u -0.01 2u -0.01)
+Rsp kick kick_r 50
+Ccp kick_r inp 100p
+Rsn inn 0 50
+
+.control
+set num_threads=1
+save v(inp) v(pre)
+tran 0.2n 1.2u 0 0.2n
+meas tran low min v(inp) from=0.33u to=0.40u
+meas tran high max v(inp) from=0.34u to=0.44u
+meas tran final avg v(inp) from=0.42u to=0.44u
+meas tran pre_end when v(pre)=0.5 fall=1
+let overshoot_pre_pct = 100 * (high - final) / (final - low)
+if overshoot_pre_pct < 0
+  let overshoot_pre_pct = 0
+end
+let kick_mv = 1000 * (final - low)
+let pre_end_us = pre_end * 1e6
+echo "overshoot_pre_pct = $&overshoot_pre_pct"
+echo "kick_mv = $&kick_mv"
+echo "pre_end_us = $&pre_end_us"
+echo "loops_kicked = 1"
+.endc
+.end
