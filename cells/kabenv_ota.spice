@@ -63,9 +63,12 @@ XMsink_n mirror_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 
 XMmirror_off_p mirror_p ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMmirror_off_n mirror_n ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* well junctions until extraction replaces them
-Xwell_p mirror_p VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
-Xwell_n mirror_n VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+* Well junctions until extraction replaces them. The p-well to deep n-well junction of
+* 40 um2 and 26 um is about 12 fF at the 0.8 V reverse bias it sees (the kit's cj and cjsw).
+* It is a capacitor here because the kit's pw2dn diode model, with its series resistance
+* scaled by area, stops every ngspice transient that starts in power-down.
+Cwell_p mirror_p VDD 12f
+Cwell_n mirror_n VDD 12f
 Xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60 $ deep n-well on VDD
 
 * cascode output mirrors
