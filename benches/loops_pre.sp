@@ -21,9 +21,12 @@ XRbn inn bias_in 0 sky130_fd_pr__res_high_po w=0.35 l=20
 Cw_inp inp 0 30f
 Cw_inn inn 0 30f
 
-* INP through 100 pF from a grounded 50 ohm half source that steps down 10 mV at 0.33 us.
-* INN is held near VSS through 50 ohm, out of the window, so PRE runs to its timeout.
-Vkick kick 0 pwl(0 0 0.33u 0 0.331u -0.01 2u -0.01)
+* INP through 100 pF from a grounded 50 ohm half source that steps down 10 mV. INN is held
+* near VSS through 50 ohm, out of the window, so PRE runs to its timeout. The buffer's own
+* start-up takes up to half of PRE at ss, so a first run without the kick finds the timeout
+* and the kick then lands 130 ns before it.
+.param kick_at=5u
+Vkick kick 0 pwl(0 0 {kick_at} 0 {kick_at + 1n} -0.01 10u -0.01)
 Rsp kick kick_r 50
 Ccp kick_r inp 100p
 Rsn inn 0 50
@@ -32,19 +35,33 @@ Rsn inn 0 50
 set num_threads=1
 save v(inp) v(pre)
 tran 0.2n 1.2u 0 0.2n
-meas tran low min v(inp) from=0.33u to=0.40u
-meas tran high max v(inp) from=0.34u to=0.44u
-meas tran final avg v(inp) from=0.42u to=0.44u
 meas tran pre_end when v(pre)=0.5 fall=1
+let kick_time = pre_end - 130e-9
+set kick_time = $&kick_time
+let low_end = kick_time + 70e-9
+let high_start = kick_time + 10e-9
+let final_start = kick_time + 90e-9
+let final_end = kick_time + 110e-9
+set low_end = $&low_end
+set high_start = $&high_start
+set final_start = $&final_start
+set final_end = $&final_end
+set pre_end = $&pre_end
+alterparam kick_at = $kick_time
+reset
+
+tran 0.2n 1.2u 0 0.2n
+meas tran low min v(inp) from=$kick_time to=$low_end
+meas tran high max v(inp) from=$high_start to=$final_end
+meas tran final avg v(inp) from=$final_start to=$final_end
 let overshoot_pre_pct = 100 * (high - final) / (final - low)
-if overshoot_pre_pct < 0
-  let overshoot_pre_pct = 0
-end
 let kick_mv = 1000 * (final - low)
-let pre_end_us = pre_end * 1e6
+let pre_end_us = $pre_end * 1e6
+let kick_us = $kick_time * 1e6
 echo "overshoot_pre_pct = $&overshoot_pre_pct"
 echo "kick_mv = $&kick_mv"
 echo "pre_end_us = $&pre_end_us"
+echo "kick_us = $&kick_us"
 echo "loops_kicked = 1"
 .endc
 .end

@@ -59,7 +59,7 @@ proc measure::read_table {path} {
             if {![string is double -strict $value]} {
                 error "garbled value in $path: $row"
             }
-            lset columns $index [concat [lindex $columns $index] [list $value]]
+            lset columns $index end+1 $value
         }
     }
     return $columns

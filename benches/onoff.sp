@@ -27,41 +27,35 @@ Rpd pdx pd 200
 set num_threads=1
 save v(out) v(ref) v(sp) v(sn)
 
-tran 100p 12u
+tran 250p 12u
 let source = v(sp) - v(sn)
 meas tran src20_on pp source from=1u to=1.9u
-meas tran src20_off pp source from=5u to=5.9u
 echo "src20_on = $&src20_on"
-echo "src20_off = $&src20_off"
 let signal = v(out) - v(ref)
-linearize signal
-wrdata onoff_20.txt signal
+linearize signal source
+wrdata onoff_20.txt signal source
 reset
 
 alterparam amplitude=0.16
 reset
-tran 100p 12u
+tran 250p 12u
 let source = v(sp) - v(sn)
 meas tran src160_on pp source from=1u to=1.9u
-meas tran src160_off pp source from=5u to=5.9u
 echo "src160_on = $&src160_on"
-echo "src160_off = $&src160_off"
 let signal = v(out) - v(ref)
-linearize signal
-wrdata onoff_160.txt signal
+linearize signal source
+wrdata onoff_160.txt signal source
 reset
 
 alterparam amplitude=1
 alterparam burst=1
 reset
-tran 50p 5u
+tran 250p 5u
 let source = v(sp) - v(sn)
 meas tran src1000_on pp source from=1u to=1.9u
-meas tran src1000_off pp source from=3u to=4.9u
 echo "src1000_on = $&src1000_on"
-echo "src1000_off = $&src1000_off"
 let signal = v(out) - v(ref)
-linearize signal
-wrdata onoff_burst.txt signal
+linearize signal source
+wrdata onoff_burst.txt signal source
 .endc
 .end

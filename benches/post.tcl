@@ -184,12 +184,24 @@ proc post::headroom {folder figures} {
 }
 
 # On-off keying: the eye at each amplitude, and the time back to within 5 mV of zero after
-# the 160 mV bits and after the 1 V burst. The source is checked on and fully off first.
+# the 160 mV bits and after the 1 V burst. The source is checked on and fully off first, the
+# off level from the tables, since an exact 0 from a measure reads as a window outside the run.
 proc post::onoff {folder figures} {
-    foreach {tag amplitude} {20 0.02 160 0.16 1000 1.0} {
-        lassign [measure::need $figures src${tag}_on src${tag}_off] on off
+    foreach {tag amplitude file start end} {20 0.02 onoff_20.txt 5e-6 5.9e-6 160 0.16 onoff_160.txt 5e-6 5.9e-6
+            1000 1.0 onoff_burst.txt 3e-6 4.9e-6} {
+        lassign [measure::need $figures src${tag}_on] on
+        lassign [table $folder $file] times - - source
+        if {$source eq ""} {
+            error "$file has no source column"
+        }
+        set off 0.0
+        foreach time $times value $source {
+            if {$time >= $start && $time <= $end} {
+                set off [expr {max($off, abs($value))}]
+            }
+        }
         if {abs($on - 2.0 * $amplitude) > 0.03 * 2.0 * $amplitude || $off > 1e-6} {
-            error "the $tag mV source is $on V peak to peak on and $off off"
+            error "the $tag mV source is $on V peak to peak on and $off V peak off"
         }
     }
     set pattern {1 1 0 1 0 0}

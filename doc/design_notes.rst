@@ -84,12 +84,15 @@ CMFB copy ratio
    low. Both are open.
 
 Power-down state that does not converge
-   With the isolated-well follower, the diode-referenced Rw and the MIMs across the level-shift
-   divider, every whole-macro transient that starts in power-down or standby (pd, standby and
-   enable) stops within a few picoseconds with "timestep too small" (scratch runs at tt). Runs
-   that start enabled are not affected. A 1 TOhm shunt on every node (ngspice's rshunt) did not
-   help. The nodes that float with ENA low (the follower gate, the tune diode, the divider's
-   midpoint) are the suspects and need their own power-down clamps.
+   With the isolated-well follower, every whole-macro transient that starts in power-down or
+   standby (pd, standby, enable, startup at ss and ff) stopped within a few picoseconds with
+   "timestep too small". A 1 TOhm shunt on every node did not help, and clamping the floating
+   nodes was not the cure either. Removing parts of the cell one at a time in a standby-only deck
+   pointed at the p-well to deep n-well junctions, which were the kit's pw2dn diode at 40 um2 and
+   26 um. That model scales its series resistance with area, and even alone in a small deck it
+   drew about 2.2 uA at 0.8 V reverse bias. The junctions are now plain 12 fF capacitors (the
+   kit's cj and cjsw at that bias) until extraction replaces them, and pd, standby, startup,
+   enable and onoff all run (sign-off sim at each corner).
 
 Bias
 ----

@@ -275,29 +275,48 @@ foreach t $times {
 check "recovery of a 0.2 V/us slew" {measure::recovery $times $decay 5e-3 1e-6} 2.475e-6 2e-9
 fails "no recovery fails" {measure::recovery $times $decay 5e-3 0.0 ; measure::recovery $times [lrepeat [llength $times] 0.01] 5e-3 1e-6} "*still outside*"
 
-proc onoff_case {low160} {
+# onoff tables hold the signal and the source, each against time; the carrier is keyed as in
+# the deck, and leak sets the source's level in the 0 bits and after the burst
+proc onoff_table {folder name times values sources} {
+    set lines {}
+    foreach t $times v $values s $sources {
+        lappend lines [format "%.9e %.9e %.9e %.9e" $t $v $t $s]
+    }
+    write $folder $name [join $lines \n]
+}
+proc onoff_case {low160 {leak 0.0}} {
     set folder [scratch]
     set times {}
     for {set index 0} {$index <= 12000} {incr index} {lappend times [expr {$index * 1e-9}]}
-    foreach {name one zero} [list 20 0.04 0.002 160 0.32 $low160] {
+    foreach {name one zero amplitude} [list 20 0.04 0.002 0.02 160 0.32 $low160 0.16] {
         set values {}
+        set sources {}
         foreach t $times {
             set bit [lindex {1 1 0 1 0 0} [expr {min(5, int($t / 2e-6))}]]
             lappend values [expr {$bit ? $one : $zero}]
+            lappend sources [expr {$bit ? $amplitude * sin(6.283185307e8 * $t) : $leak}]
         }
-        table $folder onoff_$name.txt $times $values
+        onoff_table $folder onoff_$name.txt $times $values $sources
     }
     set values {}
-    foreach t [lrange $times 0 5000] {lappend values [expr {$t < 3e-6 ? 0.5 : 0.001}]}
-    table $folder onoff_burst.txt [lrange $times 0 5000] $values
+    set sources {}
+    foreach t [lrange $times 0 5000] {
+        lappend values [expr {$t < 3e-6 ? 0.5 : 0.001}]
+        lappend sources [expr {$t < 2e-6 ? sin(6.283185307e8 * $t) : $leak}]
+    }
+    onoff_table $folder onoff_burst.txt [lrange $times 0 5000] $values $sources
     return $folder
 }
-set sources [dict create src20_on 0.04 src20_off 0 src160_on 0.32 src160_off 0 src1000_on 2.0 src1000_off 0]
+set sources [dict create src20_on 0.04 src160_on 0.32 src1000_on 2.0]
 check "onoff eye worst at 20 mV" {dict get [post::onoff [onoff_case 0.004] $sources] eye_pct} 95.0 1e-6
 check "onoff eye worst at 160 mV" {dict get [post::onoff [onoff_case 0.064] $sources] eye_pct} 80.0 1e-6
 check "onoff recovery after the bits, lower bound" {dict get [post::onoff [onoff_case 0.064] $sources] recover160_us} 3.99 2e-3
 check "onoff recovery after the burst" {dict get [post::onoff [onoff_case 0.004] $sources] recover_us} 0.99 2e-3
-fails "onoff with a carrier left on fails" {post::onoff [onoff_case 0.004] [dict set sources src160_off 0.01]} "*160 mV source*"
+fails "onoff with a carrier left on fails" {post::onoff [onoff_case 0.004 0.01] $sources} "*20 mV source*"
+fails "onoff with a halved 160 mV source fails" {post::onoff [onoff_case 0.004] [dict set sources src160_on 0.16]} "*160 mV source*"
+set folder [onoff_case 0.004]
+table $folder onoff_20.txt {0 1e-6 2e-6} {0.1 0.1 0.1}
+fails "onoff without a source column fails" {post::onoff $folder $sources} "*no source column*"
 
 # common-mode rejection, and supply current as a magnitude
 check "cm rejection" {dict get [post::cm . [dict create diff_mean 0.2 cm_mean 0.002 diff_src 0.2 cm_src 0.2]] rejection_db} 40.0 1e-9
