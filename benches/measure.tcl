@@ -172,6 +172,22 @@ proc measure::window {times values start stop} {
     return [list [expr {$sum / $span}] [expr {$high - $low}]]
 }
 
+# the samples from start to stop, as a times list and a values list
+proc measure::slice {times values start stop} {
+    set slicetimes {}
+    set slicevalues {}
+    foreach t $times v $values {
+        if {$t >= $start && $t <= $stop} {
+            lappend slicetimes $t
+            lappend slicevalues $v
+        }
+    }
+    if {[llength $slicetimes] < 2} {
+        error "no samples from $start to $stop"
+    }
+    return [list $slicetimes $slicevalues]
+}
+
 # first time after start at which the waveform crosses level in the given direction
 proc measure::crossing {times values level direction start} {
     set previoustime {}; set previousvalue {}

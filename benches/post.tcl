@@ -101,6 +101,26 @@ proc post::enable {folder figures} {
     return [dict create settle_us [expr {1e6 * $worst}] settle_ac_us [expr {1e6 * $coupled}]]
 }
 
+# Each wake-up (from standby, from standby again, and from power-down with EN already high)
+# must settle within its window and land on the same level. OUT must sit low while off. Each
+# window ends 20 ns before the next edge.
+proc post::modes {folder figures} {
+    lassign [measure::need $figures out_standby1 out_standby2 out_pd standby_ua pd_ua] standby1 standby2 off
+    lassign [table $folder modes.txt] times values
+    set settle 0.0
+    set finals {}
+    foreach {start stop} {1.2e-6 4.18e-6 5.2e-6 8.18e-6 9.2e-6 12.18e-6} {
+        lassign [measure::slice $times $values $start $stop] windowtimes windowvalues
+        set final [lindex [measure::window $windowtimes $windowvalues [expr {$stop - 0.2e-6}] $stop] 0]
+        set settle [expr {max($settle, [measure::settle $windowtimes $windowvalues 0.0 $final 1.0 $start])}]
+        lappend finals $final
+    }
+    set low [tcl::mathfunc::min {*}$finals]
+    set high [tcl::mathfunc::max {*}$finals]
+    return [dict create settle_us [expr {1e6 * $settle}] spread_db [expr {20.0 * log10($high / $low)}] \
+        out_off_mv [expr {1000.0 * max(abs($standby1), abs($standby2), abs($off))}]]
+}
+
 proc post::pd {folder figures} {
     lassign [measure::need $figures idd_en_high idd_en_low] high low
     return [dict create idd_ua [expr {1e6 * max(abs($high), abs($low))}]]

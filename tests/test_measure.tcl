@@ -344,5 +344,38 @@ check "enable worst AC-coupled run" {dict get [post::enable [enable_case {50e-9 
 fails "loops with nothing to judge fails" {post::loops [scratch] {}} "no Tian probe tables*"
 check "loops with kicked loops only" {dict size [post::loops [scratch] [dict create loops_kicked 1]]} 0
 
+# slices of a table
+set ramp {0 1 2 3 4 5 6 7 8 9 10}
+check "slice keeps the window" {lindex [measure::slice $ramp $ramp 2 5] 1} {2 3 4 5}
+fails "slice outside the samples fails" {measure::slice $ramp $ramp 20 30} "no samples from*"
+
+# modes: three wake-ups, each settling with its own time constant onto its own level
+proc modes_case {taus levels} {
+    set folder [scratch]
+    set times {}
+    for {set index 0} {$index <= 12200} {incr index} {lappend times [expr {$index * 1e-9}]}
+    set values {}
+    foreach t $times {
+        set value 0.0
+        foreach start {1.2e-6 5.2e-6 9.2e-6} stop {4.2e-6 8.2e-6 12.2e-6} tau $taus level $levels {
+            if {$t > $start && $t <= $stop} {
+                set value [expr {$level * (1 - exp(-($t - $start) / $tau))}]
+            }
+        }
+        lappend values $value
+    }
+    table $folder modes.txt $times $values
+    return $folder
+}
+set mode_figures [dict create out_standby1 0.001 out_standby2 -0.003 out_pd 0.002 standby_ua 52 pd_ua 0.2]
+check "modes worst settling, last wake-up" {dict get [post::modes [modes_case {100e-9 200e-9 400e-9} {0.2 0.2 0.2}] $mode_figures] settle_us} [expr {0.4 * $onedb}] 3e-3
+check "modes worst settling, first wake-up" {dict get [post::modes [modes_case {400e-9 200e-9 100e-9} {0.2 0.2 0.2}] $mode_figures] settle_us} [expr {0.4 * $onedb}] 3e-3
+check "modes spread of the levels" {dict get [post::modes [modes_case {100e-9 100e-9 100e-9} {0.2 0.1 0.2}] $mode_figures] spread_db} 6.0206 1e-3
+check "modes spread, other order" {dict get [post::modes [modes_case {100e-9 100e-9 100e-9} {0.1 0.2 0.2}] $mode_figures] spread_db} 6.0206 1e-3
+check "modes OUT while off, largest magnitude" {dict get [post::modes [modes_case {100e-9 100e-9 100e-9} {0.2 0.2 0.2}] $mode_figures] out_off_mv} 3.0 1e-9
+fails "modes without its figures fails" {post::modes [modes_case {100e-9 100e-9 100e-9} {0.2 0.2 0.2}] {}} "figure out_standby1 is missing"
+fails "modes without a table fails" {post::modes [scratch] $mode_figures} "no table at*"
+fails "modes that never settles fails" {post::modes [modes_case {100e-9 100e-9 100e-9} {0.2 0.0 0.2}] $mode_figures} "*not above the baseline*"
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
