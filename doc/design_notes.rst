@@ -155,6 +155,21 @@ Replica cell with a dead zone
    trim their own idle point. The rectos bench (tt, no mismatch) shows a 32 mV dead zone. The
    replica's sum diode must be widened to match the 0.15 ratio and retuned for a slight overlap.
 
+Replica servo railed
+   A kick into pgate (loops_rect bench) showed that the replica servo does not regulate at any
+   corner. Its node sits at 6 to 242 mV with the trim device off, because XMnominal's fixed
+   12.5 uA already exceeds the balance point, so the idle point is set open loop. With XMnominal
+   at W=1.5 the servo regulates, but the main cell then follows the replica's own error, since the
+   replica's local VRB copy sits 3.6 to 12.8 mV below VRB. The cut keeps the open-loop idle point
+   until the replica takes VRB itself (Zero level attempts).
+
+Held drain node at ss_cold
+   The drain node sits at VDD less the hold amplifier's VSG, so it moves about 0.36 V over the
+   corners. At ss_cold it is low (0.31 V), the dump turns on late in each off half, the steering
+   gate is driven down to 0.06 V and then starts late, and 450 MHz loses 5.15 dB in rect_ac.
+   Raising the node overlaps steering and dump at ff, and a cross-coupled feed-forward dump at 1:1
+   ran away to 70 uA of idle steering. The tries and their figures are in Rectifier droop attempts.
+
 Benches
 -------
 
@@ -162,7 +177,8 @@ AC-coupled enable hidden by a floating source
    The first AC-coupled enable run kept the source floating, so its coupling capacitors only rode
    up with VCMI and the run settled in 0.52 us. A real AC-coupled source is ground referenced, so
    that run now grounds the source midpoint and the capacitors must charge through the 20 kOhm
-   input bias. It does not settle within 4 us.
+   input bias. It did not settle within 4 us until the precharge buffer (kabenv_pre) drove the
+   inputs to VCMI after enable.
 
 CMFB fault crashed the measurement
    With the CMFB polarity swapped, the common-mode loop latches and its gain stays under unity at
@@ -192,5 +208,15 @@ Step stimulus that ramped past the run
 
 On-off keying bench aborted
    The onoff deck (2 us bits, pattern 1 1 0 1 0 0 at 20 and 160 mV, then a 1 V burst) stopped at
-   0.15 us at tt with "timestep too small" after 15 minutes of CPU. The deck stays in benches/, but
-   it is left out of signoff/kabenv.toml until the cause is found, so its two rows are open.
+   0.15 us at tt with "timestep too small". The cause was the same pw2dn junction model as in the
+   OTA's power-down note, and the deck runs once those junctions became capacitors. Its first
+   complete run was then voided by sign-off, because a measure of the carrier over a 0 bit gives
+   exactly 0, which the tool reads as a window outside the run. The deck now writes the source
+   beside OUT minus REF, and the post-processing checks the off level from that table. A step of
+   250 ps instead of 100 ps brought the run to about 5.5 minutes a corner.
+
+Precharge kick inside the buffer's start-up
+   The loops_pre deck kicked INP at a fixed 0.33 us. At ss the buffer was still slewing INP from
+   its start level, and the run read 22 % overshoot for a "10 mV" kick that measured 31 mV. A
+   first run now finds the end of PRE, and the kick lands 130 ns before it at every corner. The
+   overshoot is then 2.5 % at ss with a 9.5 mV kick (sign-off sim of loops_pre at each corner).

@@ -59,3 +59,15 @@ longer trims its own idle point. The 40-sample run (`signoff sim signoff/kabenv.
 on a clean clone of commit 8366913) gave -6.54 to +3.74 mV, a sigma of 1.86 mV, and dead zones
 from 3 to 39 mV. The replica's sense ratio has to be retuned for a small overlap before the
 mismatch figure means much, because a wide dead zone bends the V's arms inside the fit window.
+
+Attempt 6: the replica servo, checked by a kick
+-----------------------------------------------
+
+The loops_rect bench kicks pgate with the servo node frozen and then free. The servo's DC loop
+gain came out between 3e-15 and 2.6e-4 at the four corners, because the servo node is railed low
+(34, 15, 6 and 242 mV at tt, ss, ss_cold and ff) with the trim device off. XMnominal's 12.5 uA
+already exceeds the balance point, so the cut sets its idle point open loop and the dead zone
+follows the corner. Lowering the sense ratio from 0.17 to 0.15 pushes the servo further onto its
+rail. With XMnominal at W=1.5 the servo regulates at every corner, but the main cell then follows
+the replica's VRB error (Zero level attempts, attempt 3), so that cut was not kept and no rectos
+run was made of it. Best figure: -6.54 to +3.74 mV over 40 samples, from attempt 5.
