@@ -37,7 +37,7 @@ op
 
 * margins in mV, printed as margin_DEVICE
 let min_margin = 1e6
-foreach device xmpair_p xmpair_n xmfollow_p xmfollow_n xmsink_p xmsink_n xmtune_sink_p xmtune_sink_n xmsink_track_p xmsink_track_n xmsink_cm_p xmsink_cm_n xmtrack_diode xmcm_sense xmcm_ref xmcm_out xmbias xmcasc_sink
+foreach device xmpair_p xmpair_n xmfollow_p xmfollow_n xmsink_p xmsink_n xmtune_sink_p xmtune_sink_n xmrw_sink_p xmrw_sink_n xmsink_track_p xmsink_track_n xmsink_cm_p xmsink_cm_n xmtrack_diode xmcm_sense xmcm_ref xmcm_out xmbias xmcasc_sink
   set vds = "@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vds]"
   set vdsat = "@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vdsat]"
   let margin = 1000 * (abs($vds) - abs($vdsat))

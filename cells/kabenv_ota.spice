@@ -9,7 +9,7 @@ XMbias IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.
 XMbias_off IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output cascode gate
-XMcasc_bias VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.85 l=0.8 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ narrow so its VSG exceeds the mirror's by a VDSAT
+XMcasc_bias VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.8 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ narrow so its VSG exceeds the mirror's by a VDSAT
 XMcasc_sink VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMcasc_off VCP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -23,6 +23,9 @@ XMpair_p drain_p INP source_p VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.1
 XMpair_n drain_n INN source_n VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMdeg_p source_p VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ triode, about 350 ohm
 XMdeg_n source_n VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ triode, about 350 ohm
+* The capacitor across the two sources lifts the differential gain above about 300 MHz
+* against the R_L C_L output pole. It carries no common mode, so the CMFB loop is unchanged.
+XCdeg source_p source_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 
 * gyrator-C load
 * The CS device is also the mirror input. Its gate is driven by the follower, whose gate
@@ -39,21 +42,26 @@ XCtop_p VDD shift_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF
 XCtop_n VDD shift_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF
 XCbot_p shift_p drain_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 XCbot_n shift_n drain_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
-XCdrain_p drain_p VDD sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60 fF
-XCdrain_n drain_n VDD sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60 fF
+XCdrain_p drain_p VDD sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ 30 fF
+XCdrain_n drain_n VDD sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ 30 fF
 
 * Rw and its tuning diode
 * Rw's gate sits one diode VSG below its own source, so its conductance is a fixed
-* multiple (2) of the diode's gm at 5 uA. That follows the bias like gm of the CS
+* multiple (1.7) of the diode's gm at 5 uA. That follows the bias like gm of the CS
 * device, which holds the loop's Q over the corners. Both share a well on the shift node.
-XMrw_p gate_p tune_p shift_p shift_p sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XMrw_n gate_n tune_n shift_n shift_n sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMrw_p gate_p tune_p shift_p shift_p sky130_fd_pr__pfet_01v8 w=15.6 l=0.5 nf=3 ad=3.016 as=3.016 pd=21.96 ps=21.96
+XMrw_n gate_n tune_n shift_n shift_n sky130_fd_pr__pfet_01v8 w=15.6 l=0.5 nf=3 ad=3.016 as=3.016 pd=21.96 ps=21.96
 XMtune_p tune_p tune_p shift_p shift_p sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMtune_n tune_n tune_n shift_n shift_n sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMtune_sink_p tune_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMtune_sink_n tune_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCgate_p gate_p VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF
-XCgate_n gate_n VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF
+* A few hundred nA through Rw hold its VDS at 1 to 2 mV. With no DC current the sign of its
+* VDS is numerical noise, and the model moves Rw's channel charge from one end to the other
+* with that sign, which moved ss_cold by 1 dB at 450 MHz for a 1 % change of Rw's width.
+XMrw_sink_p gate_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrw_sink_n gate_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCgate_p gate_p VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF
+XCgate_n gate_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF
 
 * followers in isolated p-wells, body on source
 XMfollow_p VDD gate_p mirror_p mirror_p sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -104,10 +112,10 @@ XRload_n CMS OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=8.92 $ 4.2 kOhm
 XMcm_sense cm_diode CMI cm_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sense side, wide for a low VGS
 XMcm_ref VDD VCMO cm_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ reference side
 * A poly tail, since a mirrored tail needs 0.2 V that the pair leaves it only at tt.
-XRcm_tail cm_tail cm_switch VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 $ 12.5 kOhm, 20 uA at tt
+XRcm_tail cm_tail cm_switch VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ 8.4 kOhm, 18 uA at tt
 XMcm_switch cm_switch ENA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcm_diode cm_diode cm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short so the diode pole stays high
-XMcm_copy CMC cm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1:6, range for a fifth of the output current at ss_cold
+XMcm_copy CMC cm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1:4, range for a fifth of the output current at ss_cold
 XMcm_out CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcm_off CMC ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -120,4 +128,6 @@ Cw_drain_p drain_p VSS 5f
 Cw_drain_n drain_n VSS 5f
 Cw_gate_p gate_p VSS 2f
 Cw_gate_n gate_n VSS 2f
+Cw_source_p source_p VSS 5f
+Cw_source_n source_n VSS 5f
 .ends kabenv_ota

@@ -83,6 +83,31 @@ CMFB copy ratio
    output common mode sits 50 to 58 mV from VCMO at ss, ss_cold and ff, because the loop gain is
    low. Both are open.
 
+Rw at zero VDS
+   Rw carries no DC current, so the sign of its VDS was numerical noise, and the model moves the
+   channel charge from one end to the other with that sign. At ss_cold a 1 % change of Rw's width
+   moved the 450 MHz gain by 1 dB, and sweeps went up and down with no pattern. A sink of a few
+   hundred nA from each follower gate now holds Rw's VDS at 1 to 2 mV, and every sweep is smooth.
+
+Flatness at both ends of the corners
+   With the well junctions as capacitors the ota_ac bench read -1.05, -1.78, -0.70 and -1.46 dB
+   at tt, ss, ss_cold and ff. The gyrator's resonance sat near 450 MHz at ss and ss_cold but near
+   800 MHz at ff, so tuning the gyrator alone could not flatten both ends. A 200 fF MIM across the
+   two degenerated sources lifts the differential gain against the output pole and carries no
+   common mode. With Cgate at 32 fF, Cdrain at 30 fF and Rw at W=15.6 the bench reads +0.23,
+   -0.22, +0.23 and -0.72 dB, and +0.19 dB at ff with 1.62 V and 125 C (sign-off sim).
+
+CMFB copy ratio at ff
+   A 1:5 copy alone gave 50 degrees at ff and moved the output common mode 78 mV high at ss. At
+   1:4 with an 8.4 kOhm tail the cmfb bench reads 62, 76, 76 and 56 degrees at tt, ss, ss_cold and
+   ff. The output common mode still sits 50 to 67 mV from VCMO at ss, ss_cold and ff. That error
+   follows VDD (+45 to +68 mV at 1.62 V, -48 mV at 1.98 V) because the poly tail's current tracks
+   VCMO, so longer tracking sinks raised the loop gain without helping it.
+
+Cascode at ff, 1.62 V and 125 C
+   The output cascode had -27 mV of margin at that crossing. A wider XMcasc_bias (1.1 um) gives it
+   52 mV, at the cost of 0.14 dB of OTA gain at ss_cold.
+
 Power-down state that does not converge
    With the isolated-well follower, every whole-macro transient that starts in power-down or
    standby (pd, standby, enable, startup at ss and ff) stopped within a few picoseconds with
