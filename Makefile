@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kabenv.toml
 CORNER ?= tt
 
-.PHONY: all chain test signoff lock plots crossings clean
+.PHONY: all chain test signoff lock plots crossings results clean
 
 all: chain
 
@@ -32,3 +32,7 @@ clean:
 
 crossings:
 	tclsh scripts/crossings.tcl
+
+# doc/results.md from the last sign-off run, e.g. make results RUN="signoff run on commit abc1234"
+results:
+	tclsh scripts/results.tcl build/signoff/kabenv "$(RUN)"

@@ -6,8 +6,9 @@ envelope. OUT is a baseline plus a conversion gain times the input peak. The mac
 on-off-keyed wake-up and signal-strength readings while the radio sleeps, with a comparator or an
 ADC sampling input on OUT.
 
-Every figure on this page is from the schematic (no layout is extracted yet) and comes from the
-sign-off run named under each table. Rows still open are listed in ``signoff/pending``.
+The envelope is read as OUT minus REF. REF is a replica of OUT with no carrier, so a comparator or
+a differential ADC input across the two sees only the envelope. Every figure is from the schematic
+(no layout is extracted yet). Rows still open are listed in ``signoff/pending``.
 
 Pins
 ----
@@ -23,9 +24,9 @@ Pins
      - 1.62 to 1.98 V, -40 to 125 C
    * - INP, INN
      - input
-     - RF input, differential, biased to VCMI through 20 kOhm a side. Drive from a floating or
-       transformer-coupled source; a ground-referenced source with coupling capacitors does not
-       meet the enable time yet (see below)
+     - RF input, differential, biased to VCMI through 20 kOhm a side. A floating or
+       transformer-coupled source can be used, or a ground-referenced one through coupling
+       capacitors of at most 100 pF a side, which the macro precharges to VCMI after enable
    * - EN
      - input
      - 1.8 V CMOS, high enables the signal chain
@@ -34,8 +35,11 @@ Pins
      - 1.8 V CMOS, high powers everything down and overrides EN
    * - OUT
      - output
-     - Envelope referred to VSS. Load at most 2 pF and at least 10 MOhm to VSS. Pulled to VSS
+     - Envelope plus the idle level. Load at most 2 pF and at least 10 MOhm to VSS. Pulled to VSS
        unless active
+   * - REF
+     - output
+     - OUT's idle level from a replica, same load rules as OUT. Pulled to VSS unless active
 
 .. list-table::
    :header-rows: 1
@@ -58,140 +62,24 @@ The usual wake-up takes PD low and EN high together.
 Operation
 ---------
 
-The OTA converts the input into a differential current with triode-degenerated NMOS devices and
-mirrors it through gyrator-C active-inductor loads into a 2 x 5.2 kOhm load. The gyrator lifts the
-response near the output pole, so the OTA stays flat to 450 MHz at tt. A 1 pF MIM and a 100 kOhm
-res_high_po per side remove the OTA's offset with a 1.41 MHz high-pass corner. The rectifier is a
-degenerated pair whose quiescent current is cancelled by servo-trimmed PMOS sources, and two
-half-wave cells steer the positive parts of the two signal currents into one output mirror. The
-peak detector turns that current into a voltage on a res_high_po, and an NMOS follower charges a
-15 pF store that a constant current discharges.
+The OTA converts the input into a differential current with triode-degenerated NMOS devices,
+with a MIM across the two sources, and mirrors it through gyrator-C active-inductor loads into a
+2 x 4.2 kOhm load. The gyrator and the source capacitor lift the response near the output pole,
+so the OTA stays within +0.5 and -1 dB from 10 to 450 MHz at every corner. A 1 pF MIM and a
+100 kOhm res_high_po per side remove the OTA's offset with a high-pass corner between 1 and 2 MHz.
+The rectifier is a degenerated pair whose quiescent current is cancelled by PMOS sources, and two
+half-wave cells steer the positive parts of the two signal currents into one output mirror. A
+quarter-scale idle replica of the cell gives IREP. The peak detector turns the output current
+into a voltage on a res_high_po, and an NMOS follower charges a 15 pF store that a constant
+current discharges. REF is the same follower, store and sink at quarter scale, fed by IREP. After
+enable a buffer drives INP and INN to VCMI through its own output devices until both are within
+10 mV of it, or until a timeout.
 
 Typical performance
 -------------------
 
-Figures are from the schematic, from ``signoff run signoff/kabenv.toml`` on commit 77208a6 (the
-cells have not changed since). "tt" is 1.80 V and 27 C; the worst corner is the worst of tt, ss,
-ss_cold and ff as defined in the locked limits. Rows marked open are in ``signoff/pending``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - Worst corner
-     - Status
-   * - function_tt: gain, 100 mV at 450 MHz
-     - at least 1 V/V
-     - 1.85 V/V
-     - (tt only)
-     - met
-   * - function: the same at every corner
-     - at least 1 V/V
-     - 1.85 V/V
-     - 0.11 V/V at ss
-     - open
-   * - flat_ratio: 450 MHz against 10 MHz
-     - within 3 dB
-     - -2.31 dB
-     - -23.8 dB at ss
-     - open
-   * - flat_ripple: 10 and 450 MHz, 2 pF
-     - at most 5 %
-     - 3.33 %
-     - 7.31 % at ff
-     - open
-   * - ripple_light_load: 10 MHz, no load (project row)
-     - at most 5 %
-     - 3.77 %
-     - 8.41 % at ff
-     - open
-   * - conformance: 20 to 160 mV at 100 MHz
-     - at most 1 dB
-     - 0.81 dB
-     - 0.88 dB at ff
-     - met
-   * - rect_offset: 3 sigma, 40 samples
-     - within 5 mV
-     - -6.73 to +6.15 mV
-     - (tt only)
-     - open
-   * - step_rise
-     - at most 0.5 us
-     - 0.085 us
-     - 0.23 us at ss
-     - met
-   * - step_fall
-     - at most 2 us
-     - 0.88 us
-     - 1.46 us at ss_cold
-     - met
-   * - step_overshoot
-     - at most 10 %
-     - 0.03 %
-     - 0.10 % at ss
-     - met
-   * - enable_settle
-     - at most 2 us
-     - 1.09 us
-     - 1.33 us at ss_cold
-     - met
-   * - enable_ac_coupled: 100 pF a side (project row)
-     - at most 2 us
-     - over 4 us
-     - over 4 us
-     - open
-   * - pd_current at ff and 125 C
-     - at most 5 uA
-     -  
-     - 3.12 uA
-     - met
-   * - active_power
-     - at most 7 mW
-     - 4.40 mW
-     - (tt only)
-     - met
-   * - hp_corner
-     - 1 to 2 MHz
-     - 1.41 MHz
-     - 1.08 MHz at ss
-     - met
-   * - cmfb_margin
-     - at least 45 deg
-     - 81 deg
-     - 67 deg at ff
-     - met
-   * - ota_quiet
-     - at most 1 mV
-     - 0.0004 mV
-     - 0.0009 mV at ss_cold
-     - met
-   * - ota_headroom (project row)
-     - at least 0 mV
-     - 123 mV
-     - -96 mV at ss
-     - open
-   * - startup
-     - at most 1 us
-     - 0.068 us
-     - 0.13 us at ss_cold
-     - met
-   * - model_agreement
-     - at most 5 %
-     - not built
-     -  
-     - open
-   * - conformance_30db (stretch)
-     - at most 1 dB
-     - 4.04 dB
-     - 5.30 dB at ss_cold
-     - missed
-   * - bandwidth_900 (stretch)
-     - at least 900 MHz
-     - 459 MHz
-     - 16 MHz at ss
-     - missed
+The figures over the corners are in the results table (kabenv results), generated from the
+sign-off run that it names.
 
 .. image:: transfer.png
 
@@ -200,10 +88,13 @@ ss_cold and ff as defined in the locked limits. Rows marked open are in ``signof
 Limitations of this release
 ---------------------------
 
-- The 450 MHz response holds only at tt. At ss (1.62 V, 125 C) and ss_cold (1.62 V, -40 C) the
-  OTA's active-inductor lift moves and the conversion gain at 450 MHz falls below 1 V/V.
-- The rectifier's input-referred offset is about 2.0 mV sigma, so the spread of the baseline at
-  small inputs is larger than the specification's 5 mV at 3 sigma.
-- With a ground-referenced source and 100 pF coupling capacitors, the inputs take several
-  microseconds to re-bias after power-down.
-- There is no baseline reference pin yet, so a user must calibrate the baseline.
+- At ss_cold (1.62 V, -40 C) the rectifier's held drain node slews late, and the conversion gain
+  at 450 MHz falls below 1 V/V.
+- OUT minus REF with no carrier is not zero yet: the replica does not match the main rectifier's
+  idle current, and the error is largest at ff. The on-off-keying eye and the recovery after an
+  overload both sit on that error.
+- The rectifier's input-referred offset is about 1.9 mV sigma, over the specification's 5 mV at
+  3 sigma.
+- A common-mode tone at the inputs reads as signal, at about half of an equal differential tone.
+- The two plots above come from an earlier cut of the chain and show OUT alone, not OUT minus
+  REF.

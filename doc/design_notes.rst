@@ -35,7 +35,7 @@ CMFB tail and crossover
    (-49 mV of margin at tt, -118 mV at ss_cold), so the tail is a 12.5 kOhm res_high_po. With the
    PMOS diode at L=0.5 the CA node put a pole near 270 MHz and the loop had 21 degrees of margin;
    a short-channel diode moved it out and the cmfb bench read 46 degrees at tt. With the CMFB trim
-   later cut to 1:1 the sign-off run recorded in the README reads 81 degrees at tt and 67 at ff.
+   later cut to 1:1 the sign-off run of commit 77208a6 read 81 degrees at tt and 67 at ff.
 
 Output sinks that did not track
    Fixed sinks mirrored from the 20 uA reference could not follow the mirror output, which moves
@@ -151,7 +151,7 @@ Unregulated drain node
    The second cut holds the drain node with a local PMOS gain stage driving the steering gate,
    and a selector that starts the dump only when steering current is nearly gone. The chain's
    gain at 450 MHz rose to 2.9 V/V (flat bench, tt). The third cut traded some of that for offset,
-   and the sign-off run recorded in the README reads 1.85 V/V.
+   and the sign-off run of commit 77208a6 read 1.85 V/V.
 
 Shared sum diode
    With one PMOS sum diode for both half-wave cells, the idle cell's steering device conducted
@@ -170,8 +170,8 @@ Leakage at ff and 125 C
    both sides of each mirror see the same drop. A series switch in IOUT instead cost 0.9 dB of
    flatness and a fifth of the gain at tt through its capacitance. The OTA outputs floated in
    power-down and charged the coupling caps by leakage for microseconds, which the pd bench saw
-   as 6 uA after 3 us, so they are clamped to VDD. The pd bench reads 3.1 uA at ff and 125 C in the
-   sign-off run recorded in the README.
+   as 6 uA after 3 us, so they are clamped to VDD. The pd bench read 3.1 uA at ff and 125 C in the
+   sign-off run of commit 77208a6.
 
 Replica cell with a dead zone
    The idle-point servo moved from the signal path to a quarter-scale replica cell, which also
@@ -194,6 +194,16 @@ Held drain node at ss_cold
    gate is driven down to 0.06 V and then starts late, and 450 MHz loses 5.15 dB in rect_ac.
    Raising the node overlaps steering and dump at ff, and a cross-coupled feed-forward dump at 1:1
    ran away to 70 uA of idle steering. The tries and their figures are in Rectifier droop attempts.
+
+Replica's drain-hold loop at ss_cold
+   The loops_rect bench kicks each drain node with a small current step and reads the hold node.
+   The main cells settle with 16 % overshoot at ss_cold, but the replica reads 36 %, and its kicked
+   node swings back by 80 % of its first peak. The loop has three high-impedance nodes (drain,
+   gate, hold) and no compensation, and it is damped by the steering device's idle current, which
+   is 0.36 uA in the replica at ss_cold against 2.4 uA in a main cell. A 2 ns pulse into vref of
+   the peak detector read a 41 % swing past the starting level at ff, while the step kick read at
+   the loop's amplifier output reads 12 %. The pulse reading includes charge moving into vref's
+   damping capacitor, and the two methods have not been reconciled yet.
 
 Benches
 -------

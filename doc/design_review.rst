@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed twice before design work, by reading and hand calculation only. This table
 keeps each finding with the test or run that now covers it. "Covered" means that the named bench
-ran in the sign-off run recorded in the README and printed its figure; whether the figure meets its
-limit is in the results table there and in ``signoff/pending``.
+ran in the sign-off run that the results table (kabenv results) names and printed its figure, and
+"met" that its row held there. Open rows are in ``signoff/pending``.
 
 First review
 ------------
@@ -24,15 +24,15 @@ First review
        1.62 V that node lands near 0 V.
      - NMOS follower, with a poly level shift onto its gate so the CS device keeps its VSD. No
        tail source under the input pair.
-     - headroom bench (row ota_headroom) at all four corners, covered. Still negative at ss,
-       listed. flat and conform at ss_cold, covered.
+     - headroom bench (row ota_headroom) at all four corners, covered and met. flat and conform at
+       ss_cold, covered. The crossings are in Corner crossings.
    * - R2
      - serious
      - Bias taps made as current times res_high_po move 2:1 over the corners.
      - VCMI and VRB are diode replicas of the input fingers over replica degeneration. VCMO is half
        the supply from a matched poly divider. The peak detector baseline comes from a replica
        stack, not a current times a resistor.
-     - Every chain bench at all four corners, covered. The crossings were not run.
+     - Every chain bench at all four corners, covered. The crossings ran once (Corner crossings).
    * - R3
      - serious
      - A symmetric netlist with silent devices never rings, and the CMFB loop closed inside the
@@ -96,10 +96,10 @@ Second review
      - serious
      - An AC-coupled source with 100 pF a side must charge to VCMI through the 20 kOhm input bias
        after enable, about 2 us of time constant, which the floating bench source never shows.
-     - Not fixed yet. The planned fix is a buffered precharge of INP and INN at enable and a
-       stated largest coupling capacitor of 100 pF.
-     - enable runs 100 mV through 100 pF a side from discharged capacitors (row
-       enable_ac_coupled), covered; it does not settle within 4 us and is listed.
+     - A buffered precharge of INP and INN after enable (kabenv_pre), and a stated largest
+       coupling capacitor of 100 pF.
+     - enable runs 20, 100 and 160 mV through 100 pF a side from discharged capacitors (row
+       enable_ac_coupled), covered and met at every corner.
    * - C3
      - serious
      - Signal figures subtract a baseline from a separate run, which a user cannot obtain, and no
@@ -125,7 +125,7 @@ Revision 2
      - moderate
      - Rw with its gate on VSS has its least resistance there, highest at ss_cold, so a tuning loop can only raise it.
      - Rw's gate comes from a PMOS diode on the same shift node instead of a loop, so its conductance tracks the CS device's gm at every corner.
-     - ota_ac at every corner prints rw_kohm, flat_db and peaking_db (rows ota_flat, ota_peaking). Of the crossings, only ff at 125 C and 1.62 V was run, for the OTA alone.
+     - ota_ac at every corner prints rw_kohm, flat_db and peaking_db (rows ota_flat, ota_peaking), and at the three crossings of Corner crossings. No VTW loop exists, so the loops benches have none to kick.
    * - R10
      - serious
      - A precharge started by ENA runs before the reference and VCMI exist, so 100 pF a side is not precharged.
@@ -135,11 +135,11 @@ Revision 2
      - serious
      - No plain MOS switch passes VCMI at 1.62 V and -40 C.
      - The precharge buffer drives INP and INN through its own PMOS and NMOS output devices, off outside PRE.
-     - enable_ac_coupled at ss_cold. The crossings were not run for it.
+     - enable_ac_coupled at ss_cold, met. loops_pre kicks the buffer with 100 pF a side at every corner (row pre_overshoot). The crossings do not include it.
    * - R12
      - serious
      - A constant-gm discharge spreads 2.3 times over the corners, so fall and ripple cannot both hold.
-     - Not built yet: the discharge still comes from the constant-gm reference.
+     - Not built yet: the discharge still comes from the constant-gm reference. The OUT sink is in triode at idle at ss_cold, and every V over R reference checked by hand ran out of headroom at 1.62 V and -40 C.
      - flat (ripple with and without load) and step at every corner.
    * - R13
      - serious
@@ -160,11 +160,11 @@ Revision 2
      - serious
      - The step bench's pwl() envelope ramped past its last point to about 9 V.
      - Every pwl() envelope ends flat past the run, and step checks its source's envelope at each level.
-     - step at every corner. The onoff bench, which turns the carrier fully off after 20 mV, 160 mV and 1 V bursts, aborts at tt and is left out, listed.
+     - step at every corner. onoff turns the carrier fully off in the 0 bits at 20 and 160 mV and after a 1 V burst, and checks the source's off level from its tables (rows onoff_eye, overload_recovery). modes wakes the macro in every EN and PD order with the carrier present (rows mode_settle, mode_spread, mode_out_off).
    * - R17
      - moderate
      - A common-mode input tone reads as signal at about two thirds of a differential one.
-     - Not decided yet: neither the OTA nor the rectifier rejects common mode.
+     - Decided, not built: the OTA rejects common mode, with a tail source under the pair and VCMI raised by the tail's VDSAT, before the OTA is drawn. The rectifier keeps a cell on each side.
      - cm at every corner (stretch row cm_rejection).
    * - R18
      - moderate
