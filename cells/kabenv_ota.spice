@@ -42,8 +42,8 @@ XCtop_p VDD shift_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF
 XCtop_n VDD shift_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF
 XCbot_p shift_p drain_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 XCbot_n shift_n drain_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
-XCdrain_p drain_p VDD sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ 30 fF
-XCdrain_n drain_n VDD sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ 30 fF
+XCdrain_p drain_p VDD sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ 30 fF, drain node C with the source cap sets the lift near 450 MHz at ff
+XCdrain_n drain_n VDD sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ 30 fF, drain node C with the source cap sets the lift near 450 MHz at ff
 
 * Rw and its tuning diode
 * Rw's gate sits one diode VSG below its own source, so its conductance is a fixed
@@ -60,8 +60,8 @@ XMtune_sink_n tune_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.8
 * with that sign, which moved ss_cold by 1 dB at 450 MHz for a 1 % change of Rw's width.
 XMrw_sink_p gate_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrw_sink_n gate_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCgate_p gate_p VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF
-XCgate_n gate_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF
+XCgate_p gate_p VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, follower gate C that sets the loop's Q with Rw
+XCgate_n gate_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, follower gate C that sets the loop's Q with Rw
 
 * followers in isolated p-wells, body on source
 XMfollow_p VDD gate_p mirror_p mirror_p sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -112,10 +112,10 @@ XRload_n CMS OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=8.92 $ 4.2 kOhm
 XMcm_sense cm_diode CMI cm_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sense side, wide for a low VGS
 XMcm_ref VDD VCMO cm_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ reference side
 * A poly tail, since a mirrored tail needs 0.2 V that the pair leaves it only at tt.
-XRcm_tail cm_tail cm_switch VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ 8.4 kOhm, 18 uA at tt
+XRcm_tail cm_tail cm_switch VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ 8.4 kOhm, two thirds of the 1:6 value to keep the CMFB balanced at 1:4
 XMcm_switch cm_switch ENA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcm_diode cm_diode cm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short so the diode pole stays high
-XMcm_copy CMC cm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1:4, range for a fifth of the output current at ss_cold
+XMcm_copy CMC cm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1:4, for 56 degrees of CMFB margin at ff
 XMcm_out CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcm_off CMC ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -95,6 +95,7 @@ Limitations of this release
   overload both sit on that error.
 - The rectifier's input-referred offset is about 1.9 mV sigma, over the specification's 5 mV at
   3 sigma.
-- A common-mode tone at the inputs reads as signal, at about half of an equal differential tone.
+- A common-mode tone at the inputs reads as signal, at about half of an equal differential tone at
+  tt and up to 0.7 of it at ff (cm_rejection in the results table).
 - The two plots above come from an earlier cut of the chain and show OUT alone, not OUT minus
   REF.

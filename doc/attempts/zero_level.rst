@@ -34,7 +34,7 @@ at tt, ss, ss_cold and ff), because the fixed 12.5 uA of XMnominal already excee
 point, so the idle point is set open loop. With XMnominal at W=1.5 the servo regulates at every
 corner (0.56 to 0.65 V, trim 2.5 to 4 uA), but the main cell then follows the replica's error and
 the zero level read 38, 72, 23 and 77 mV. Tying the replica's gate to VRB itself (a scratch run
-at tt, ss, ss_cold and ff) still left the main cell's idle steering 1.2 to 1.9 times four times
+at tt, ss, ss_cold and ff) still left the main cell's idle steering 1.2 to 1.8 times four times
 the replica's. Not kept.
 
 Cause and next step
