@@ -374,6 +374,35 @@ proc measure::eye {levels pattern} {
     return [expr {100.0 * ($low - [tcl::mathfunc::max {*}$zeros]) / $low}]
 }
 
+# A keyed carrier, checked bit by bit away from its edges: each 1 bit must swing twice the
+# amplitude within 3 %, and each 0 bit must stay within 1 uV of zero.
+proc measure::keyed_source {times values period pattern amplitude start} {
+    set expected [expr {2.0 * $amplitude}]
+    set bit 0
+    foreach level $pattern {
+        set from [expr {$start + ($bit + 0.05) * $period}]
+        set to [expr {$start + ($bit + 0.95) * $period}]
+        set low Inf; set high -Inf; set count 0
+        foreach t $times v $values {
+            if {$t >= $from && $t <= $to} {
+                set low [expr {min($low, $v)}]
+                set high [expr {max($high, $v)}]
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "no source samples in bit $bit"
+        }
+        if {$level && abs($high - $low - $expected) > 0.03 * $expected} {
+            error "bit $bit swings [expr {$high - $low}] V peak to peak, not $expected"
+        }
+        if {!$level && max(abs($low), abs($high)) > 1e-6} {
+            error "bit $bit is not off, it reaches [expr {max(abs($low), abs($high))}] V"
+        }
+        incr bit
+    }
+}
+
 # time from start until the waveform stays within band of zero
 proc measure::recovery {times values band start} {
     set last $start

@@ -21,7 +21,7 @@ Rpd pdx pd 200
 
 .control
 set num_threads=1
-save v(out) v(ref) i(vdd)
+save v(out) v(ref) v(sp) v(sn) i(vdd)
 tran 250p 12.2u
 
 meas tran idd_standby1 avg i(vdd) from=0.9u to=1.2u
@@ -39,7 +39,8 @@ echo "standby_ua = $&standby_ua"
 echo "pd_ua = $&pd_ua"
 
 let signal = v(out) - v(ref)
-linearize signal
-wrdata modes.txt signal
+let source = v(sp) - v(sn)
+linearize signal source
+wrdata modes.txt signal source
 .endc
 .end

@@ -29,8 +29,6 @@ save v(out) v(ref) v(sp) v(sn)
 
 tran 250p 12u
 let source = v(sp) - v(sn)
-meas tran src20_on pp source from=1u to=1.9u
-echo "src20_on = $&src20_on"
 let signal = v(out) - v(ref)
 linearize signal source
 wrdata onoff_20.txt signal source
@@ -40,8 +38,6 @@ alterparam amplitude=0.16
 reset
 tran 250p 12u
 let source = v(sp) - v(sn)
-meas tran src160_on pp source from=1u to=1.9u
-echo "src160_on = $&src160_on"
 let signal = v(out) - v(ref)
 linearize signal source
 wrdata onoff_160.txt signal source
@@ -52,8 +48,6 @@ alterparam burst=1
 reset
 tran 250p 5u
 let source = v(sp) - v(sn)
-meas tran src1000_on pp source from=1u to=1.9u
-echo "src1000_on = $&src1000_on"
 let signal = v(out) - v(ref)
 linearize signal source
 wrdata onoff_burst.txt signal source

@@ -102,14 +102,20 @@ proc post::enable {folder figures} {
 }
 
 # Each wake-up (from standby, from standby again, and from power-down with EN already high)
-# must settle within its window and land on the same level. OUT must sit low while off. Each
-# window ends 20 ns before the next edge.
+# must settle within its window and land on the same level, with the carrier checked present
+# in each window. OUT must sit low while off. Each window ends 20 ns before the next edge.
 proc post::modes {folder figures} {
     lassign [measure::need $figures out_standby1 out_standby2 out_pd standby_ua pd_ua] standby1 standby2 off
-    lassign [table $folder modes.txt] times values
+    lassign [table $folder modes.txt] times values - source
+    if {$source eq ""} {
+        error "modes.txt has no source column"
+    }
     set settle 0.0
     set finals {}
     foreach {start stop} {1.2e-6 4.18e-6 5.2e-6 8.18e-6 9.2e-6 12.18e-6} {
+        if {[catch {measure::keyed_source $times $source [expr {$stop - $start}] {1} 0.1 $start} problem]} {
+            error "the carrier is wrong after the wake-up at [expr {1e6 * $start}] us: $problem"
+        }
         lassign [measure::slice $times $values $start $stop] windowtimes windowvalues
         set final [lindex [measure::window $windowtimes $windowvalues [expr {$stop - 0.2e-6}] $stop] 0]
         set settle [expr {max($settle, [measure::settle $windowtimes $windowvalues 0.0 $final 1.0 $start])}]
@@ -204,24 +210,17 @@ proc post::headroom {folder figures} {
 }
 
 # On-off keying: the eye at each amplitude, and the time back to within 5 mV of zero after
-# the 160 mV bits and after the 1 V burst. The source is checked on and fully off first, the
-# off level from the tables, since an exact 0 from a measure reads as a window outside the run.
+# the 160 mV bits and after the 1 V burst. The source is checked bit by bit first, on at its
+# amplitude and fully off, from the tables.
 proc post::onoff {folder figures} {
-    foreach {tag amplitude file start end} {20 0.02 onoff_20.txt 5e-6 5.9e-6 160 0.16 onoff_160.txt 5e-6 5.9e-6
-            1000 1.0 onoff_burst.txt 3e-6 4.9e-6} {
-        lassign [measure::need $figures src${tag}_on] on
+    foreach {tag amplitude file pattern} {20 0.02 onoff_20.txt {1 1 0 1 0 0} 160 0.16 onoff_160.txt {1 1 0 1 0 0}
+            1000 1.0 onoff_burst.txt {1 0}} {
         lassign [table $folder $file] times - - source
         if {$source eq ""} {
             error "$file has no source column"
         }
-        set off 0.0
-        foreach time $times value $source {
-            if {$time >= $start && $time <= $end} {
-                set off [expr {max($off, abs($value))}]
-            }
-        }
-        if {abs($on - 2.0 * $amplitude) > 0.03 * 2.0 * $amplitude || $off > 1e-6} {
-            error "the $tag mV source is $on V peak to peak on and $off V peak off"
+        if {[catch {measure::keyed_source $times $source 2e-6 $pattern $amplitude 0.0} problem]} {
+            error "the $tag mV source is wrong: $problem"
         }
     }
     set pattern {1 1 0 1 0 0}

@@ -275,8 +275,9 @@ foreach t $times {
 check "recovery of a 0.2 V/us slew" {measure::recovery $times $decay 5e-3 1e-6} 2.475e-6 2e-9
 fails "no recovery fails" {measure::recovery $times $decay 5e-3 0.0 ; measure::recovery $times [lrepeat [llength $times] 0.01] 5e-3 1e-6} "*still outside*"
 
-# onoff tables hold the signal and the source, each against time; the carrier is keyed as in
-# the deck, and leak sets the source's level in the 0 bits and after the burst
+# onoff tables hold the signal and the source, each against time. The carrier is keyed as in
+# the deck unless keying160 says otherwise, leak sets the source's level in the 0 bits and after
+# the burst, and scale160 scales the 160 mV carrier. A cosine puts samples on its peaks.
 proc onoff_table {folder name times values sources} {
     set lines {}
     foreach t $times v $values s $sources {
@@ -284,17 +285,18 @@ proc onoff_table {folder name times values sources} {
     }
     write $folder $name [join $lines \n]
 }
-proc onoff_case {low160 {leak 0.0}} {
+proc onoff_case {low160 {leak 0.0} {keying160 {1 1 0 1 0 0}} {scale160 1.0}} {
     set folder [scratch]
     set times {}
     for {set index 0} {$index <= 12000} {incr index} {lappend times [expr {$index * 1e-9}]}
-    foreach {name one zero amplitude} [list 20 0.04 0.002 0.02 160 0.32 $low160 0.16] {
+    foreach {name one zero amplitude keying} [list 20 0.04 0.002 0.02 {1 1 0 1 0 0} \
+            160 0.32 $low160 [expr {0.16 * $scale160}] $keying160] {
         set values {}
         set sources {}
         foreach t $times {
-            set bit [lindex {1 1 0 1 0 0} [expr {min(5, int($t / 2e-6))}]]
-            lappend values [expr {$bit ? $one : $zero}]
-            lappend sources [expr {$bit ? $amplitude * sin(6.283185307e8 * $t) : $leak}]
+            set index [expr {min(5, int($t / 2e-6))}]
+            lappend values [expr {[lindex {1 1 0 1 0 0} $index] ? $one : $zero}]
+            lappend sources [expr {[lindex $keying $index] ? $amplitude * cos(6.283185307e8 * $t) : $leak}]
         }
         onoff_table $folder onoff_$name.txt $times $values $sources
     }
@@ -302,21 +304,25 @@ proc onoff_case {low160 {leak 0.0}} {
     set sources {}
     foreach t [lrange $times 0 5000] {
         lappend values [expr {$t < 3e-6 ? 0.5 : 0.001}]
-        lappend sources [expr {$t < 2e-6 ? sin(6.283185307e8 * $t) : $leak}]
+        lappend sources [expr {$t < 2e-6 ? cos(6.283185307e8 * $t) : $leak}]
     }
     onoff_table $folder onoff_burst.txt [lrange $times 0 5000] $values $sources
     return $folder
 }
-set sources [dict create src20_on 0.04 src160_on 0.32 src1000_on 2.0]
-check "onoff eye worst at 20 mV" {dict get [post::onoff [onoff_case 0.004] $sources] eye_pct} 95.0 1e-6
-check "onoff eye worst at 160 mV" {dict get [post::onoff [onoff_case 0.064] $sources] eye_pct} 80.0 1e-6
-check "onoff recovery after the bits, lower bound" {dict get [post::onoff [onoff_case 0.064] $sources] recover160_us} 3.99 2e-3
-check "onoff recovery after the burst" {dict get [post::onoff [onoff_case 0.004] $sources] recover_us} 0.99 2e-3
-fails "onoff with a carrier left on fails" {post::onoff [onoff_case 0.004 0.01] $sources} "*20 mV source*"
-fails "onoff with a halved 160 mV source fails" {post::onoff [onoff_case 0.004] [dict set sources src160_on 0.16]} "*160 mV source*"
+check "onoff eye worst at 20 mV" {dict get [post::onoff [onoff_case 0.004] {}] eye_pct} 95.0 1e-6
+check "onoff eye worst at 160 mV" {dict get [post::onoff [onoff_case 0.064] {}] eye_pct} 80.0 1e-6
+check "onoff recovery after the bits, lower bound" {dict get [post::onoff [onoff_case 0.064] {}] recover160_us} 3.99 2e-3
+check "onoff recovery after the burst" {dict get [post::onoff [onoff_case 0.004] {}] recover_us} 0.99 2e-3
+fails "onoff with a carrier left on fails" {post::onoff [onoff_case 0.004 0.01] {}} "*20 mV source*bit 2 is not off*"
+fails "onoff with a halved 160 mV source fails" {post::onoff [onoff_case 0.004 0.0 {1 1 0 1 0 0} 0.5] {}} "*160 mV source*bit 0 swings*"
+fails "onoff with the carrier on in the last 0 bit fails" {post::onoff [onoff_case 0.004 0.0 {1 1 0 1 0 1}] {}} "*160 mV source*bit 5 is not off*"
+fails "onoff with the carrier missing in a later 1 bit fails" {post::onoff [onoff_case 0.004 0.0 {1 1 0 0 0 0}] {}} "*160 mV source*bit 3 swings*"
 set folder [onoff_case 0.004]
 table $folder onoff_20.txt {0 1e-6 2e-6} {0.1 0.1 0.1}
-fails "onoff without a source column fails" {post::onoff $folder $sources} "*no source column*"
+fails "onoff without a source column fails" {post::onoff $folder {}} "*no source column*"
+check "keyed source, amplitude within 3 %" {measure::keyed_source {0 1 2 3 4 5} {0 0.102 -0.1 0 0 0} 3 {1 0} 0.1 0} {}
+fails "keyed source 5 % high fails" {measure::keyed_source {0 1 2 3 4 5} {0 0.105 -0.105 0 0 0} 3 {1 0} 0.1 0} "bit 0 swings*"
+fails "keyed source with no samples in a bit fails" {measure::keyed_source {0 1 2} {0 0.1 -0.1} 3 {1 0} 0.1 0} "no source samples in bit 1"
 
 # common-mode rejection, and supply current as a magnitude
 check "cm rejection" {dict get [post::cm . [dict create diff_mean 0.2 cm_mean 0.002 diff_src 0.2 cm_src 0.2]] rejection_db} 40.0 1e-9
@@ -349,22 +355,24 @@ set ramp {0 1 2 3 4 5 6 7 8 9 10}
 check "slice keeps the window" {lindex [measure::slice $ramp $ramp 2 5] 1} {2 3 4 5}
 fails "slice outside the samples fails" {measure::slice $ramp $ramp 20 30} "no samples from*"
 
-# modes: three wake-ups, each settling with its own time constant onto its own level
-proc modes_case {taus levels} {
+# modes: three wake-ups, each settling with its own time constant onto its own level, with a
+# carrier of its own amplitude in each window
+proc modes_case {taus levels {carriers {0.1 0.1 0.1}}} {
     set folder [scratch]
-    set times {}
-    for {set index 0} {$index <= 12200} {incr index} {lappend times [expr {$index * 1e-9}]}
-    set values {}
-    foreach t $times {
+    set lines {}
+    for {set index 0} {$index <= 12200} {incr index} {
+        set t [expr {$index * 1e-9}]
         set value 0.0
-        foreach start {1.2e-6 5.2e-6 9.2e-6} stop {4.2e-6 8.2e-6 12.2e-6} tau $taus level $levels {
+        set carrier 0.1
+        foreach start {1.2e-6 5.2e-6 9.2e-6} stop {4.2e-6 8.2e-6 12.2e-6} tau $taus level $levels amplitude $carriers {
             if {$t > $start && $t <= $stop} {
                 set value [expr {$level * (1 - exp(-($t - $start) / $tau))}]
+                set carrier $amplitude
             }
         }
-        lappend values $value
+        lappend lines [format "%.9e %.9e %.9e %.9e" $t $value $t [expr {$carrier * cos(6.283185307e8 * $t)}]]
     }
-    table $folder modes.txt $times $values
+    write $folder modes.txt [join $lines \n]
     return $folder
 }
 set mode_figures [dict create out_standby1 0.001 out_standby2 -0.003 out_pd 0.002 standby_ua 52 pd_ua 0.2]
@@ -376,6 +384,11 @@ check "modes OUT while off, largest magnitude" {dict get [post::modes [modes_cas
 fails "modes without its figures fails" {post::modes [modes_case {100e-9 100e-9 100e-9} {0.2 0.2 0.2}] {}} "figure out_standby1 is missing"
 fails "modes without a table fails" {post::modes [scratch] $mode_figures} "no table at*"
 fails "modes that never settles fails" {post::modes [modes_case {100e-9 100e-9 100e-9} {0.2 0.0 0.2}] $mode_figures} "*not above the baseline*"
+fails "modes with a halved carrier in the last window fails" {post::modes [modes_case {100e-9 100e-9 100e-9} {0.2 0.2 0.2} {0.1 0.1 0.05}] $mode_figures} "*wake-up at 9.2 us*swings*"
+fails "modes without a carrier in the first window fails" {post::modes [modes_case {100e-9 100e-9 100e-9} {0.2 0.2 0.2} {0.0 0.1 0.1}] $mode_figures} "*wake-up at 1.2 us*swings*"
+set folder [modes_case {100e-9 100e-9 100e-9} {0.2 0.2 0.2}]
+table $folder modes.txt {0 1e-6 2e-6} {0.1 0.1 0.1}
+fails "modes without a source column fails" {post::modes $folder $mode_figures} "*no source column*"
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
