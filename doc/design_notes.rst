@@ -247,8 +247,16 @@ On-off keying bench aborted
    OTA's power-down note, and the deck runs once those junctions became capacitors. Its first
    complete run was then voided by sign-off, because a measure of the carrier over a 0 bit gives
    exactly 0, which the tool reads as a window outside the run. The deck now writes the source
-   beside OUT minus REF, and the post-processing checks the off level from that table. A step of
+   beside OUT minus REF, and the post-processing checks the source from that table. A step of
    250 ps instead of 100 ps brought the run to about 5.5 minutes a corner.
+
+Stimulus checked in one bit only
+   The onoff post-processing checked the carrier on in the first 1 bit and off in one 0 bit, and
+   the modes deck never looked at its carrier, so a source keyed wrongly later in a run would
+   still have passed. Both now check the source from their tables in every bit or wake-up window,
+   away from the edges: twice the amplitude within 3 % peak to peak where it is on, and within
+   1 uV of zero where it is off. A sign-off sim of onoff and modes at tt passed the check, with the
+   same figures as before.
 
 Precharge kick inside the buffer's start-up
    The loops_pre deck kicked INP at a fixed 0.33 us. At ss the buffer was still slewing INP from

@@ -160,7 +160,7 @@ Revision 2
      - serious
      - The step bench's pwl() envelope ramped past its last point to about 9 V.
      - Every pwl() envelope ends flat past the run, and step checks its source's envelope at each level.
-     - step at every corner. onoff turns the carrier fully off in the 0 bits at 20 and 160 mV and after a 1 V burst, and checks the source's off level from its tables (rows onoff_eye, overload_recovery). modes wakes the macro in every EN and PD order with the carrier present (rows mode_settle, mode_spread, mode_out_off).
+     - step at every corner. onoff turns the carrier fully off in the 0 bits at 20 and 160 mV and after a 1 V burst, and checks the source in every bit from its tables, on at its amplitude or fully off (rows onoff_eye, overload_recovery). modes wakes the macro in every EN and PD order and checks the 100 mV carrier in each wake-up window (rows mode_settle, mode_spread, mode_out_off).
    * - R17
      - moderate
      - A common-mode input tone reads as signal at about two thirds of a differential one.
