@@ -1,9 +1,9 @@
-* loops_pkd: kicks into the peak detector's reference sink loop and its replica stack
+* loops_pkd: kicks into the peak detector's reference sink loop, its replica stack and its discharge loop
 
 Vdd vdd 0 {vdd}
 Xbias vdd 0 en pd ib_ota ib_rect ib_pkd ib_pre vcmi vcmo vrb ena ena_b rgood kabenv_bias
 Xcoup otap otan recp recn vrb 0 kabenv_coupling
-Xrect vdd 0 recp recn irect irep ib_rect ena ena_b kabenv_rect
+Xrect vdd 0 recp recn irect irep ib_rect ena ena_b vrb kabenv_rect
 Xpkd vdd 0 irect irep out ref ib_pkd ena ena_b kabenv_pkd
 Cout out 0 2p
 Cref ref 0 2p
@@ -28,19 +28,21 @@ Rpd pdx pd 200
 * ss_cold and a kick that took current away could turn it off.
 Ivref 0 xpkd.vref pulse(0 0.1u 0.4u 0.1n 0.1n 1.5u 1)
 Istack 0 xpkd.stack_base pulse(0 0.1u 3.4u 0.1n 0.1n 1.5u 1)
+Idischarge 0 xpkd.rset pulse(0 0.1u 6.4u 0.1n 0.1n 1.5u 1)
 
 .control
 set num_threads=1
 
-* The sink loop is read at the shunt gate, its amplifier output, and the
-* stack at its middle node, the gate of its base device.
-save v(xpkd.vref) v(xpkd.shunt_gate) v(xpkd.stack_mid) v(xpkd.stack_base)
-tran 0.1n 6.4u 0 0.2n
-set names = ( vref stack )
-set nodes = ( xpkd.shunt_gate xpkd.stack_mid )
-set starts = ( 0.4e-6 3.4e-6 )
-set kicks = ( 0.1 0.1 )
-set kicked = ( xpkd.vref xpkd.stack_base )
+* The sink loop is read at the shunt gate, its amplifier output, the
+* stack at its middle node, the gate of its base device, and the discharge
+* loop at the gate of its PMOS mirror.
+save v(xpkd.vref) v(xpkd.shunt_gate) v(xpkd.stack_mid) v(xpkd.stack_base) v(xpkd.rset) v(xpkd.dis_gate)
+tran 0.1n 9.4u 0 0.2n
+set names = ( vref stack discharge )
+set nodes = ( xpkd.shunt_gate xpkd.stack_mid xpkd.dis_gate )
+set starts = ( 0.4e-6 3.4e-6 6.4e-6 )
+set kicks = ( 0.1 0.1 0.1 )
+set kicked = ( xpkd.vref xpkd.stack_base xpkd.rset )
 let width = 1.5e-6
 let k = 0
 foreach name $names

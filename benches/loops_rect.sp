@@ -3,7 +3,7 @@
 Vdd vdd 0 {vdd}
 Xbias vdd 0 en pd ib_ota ib_rect ib_pkd ib_pre vcmi vcmo vrb ena ena_b rgood kabenv_bias
 Xcoup otap otan recp recn vrb 0 kabenv_coupling
-Xrect vdd 0 recp recn irect irep ib_rect ena ena_b kabenv_rect
+Xrect vdd 0 recp recn irect irep ib_rect ena ena_b vrb kabenv_rect
 Xpkd vdd 0 irect irep out ref ib_pkd ena ena_b kabenv_pkd
 Cout out 0 2p
 Cref ref 0 2p
@@ -44,7 +44,9 @@ set num_threads=1
 * steering path makes it settle to a small share of its first swing, so its
 * overshoot says little about the margin.
 save v(xrect.drain_p) v(xrect.hold_p) v(xrect.drain_n) v(xrect.hold_n) v(xrect.rep_drain_p) v(xrect.rep_hold_p) v(xrect.rep_drain_n) v(xrect.rep_hold_n)
+alter cfreeze 1u
 tran 1p 83n 0 2p
+alter cfreeze 1e-18
 set names = ( drain_p drain_n rep_drain_p rep_drain_n )
 set nodes = ( xrect.hold_p xrect.hold_n xrect.rep_hold_p xrect.rep_hold_n )
 set kicked = ( xrect.drain_p xrect.drain_n xrect.rep_drain_p xrect.rep_drain_n )

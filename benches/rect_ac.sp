@@ -3,7 +3,7 @@
 Vdd vdd 0 {vdd}
 Xbias vdd 0 en pd ib_ota ib_rect ib_pkd ib_pre vcmi vcmo vrb ena ena_b rgood kabenv_bias
 Xcoup otap otan recp recn vrb 0 kabenv_coupling
-Xrect vdd 0 recp recn irect irep ib_rect ena ena_b kabenv_rect
+Xrect vdd 0 recp recn irect irep ib_rect ena ena_b vrb kabenv_rect
 Xpkd vdd 0 irect irep out ref ib_pkd ena ena_b kabenv_pkd
 Cout out 0 2p
 Cref ref 0 2p

@@ -5,7 +5,7 @@ Xbias VDD VSS EN PD IB_OTA IB_RECT IB_PKD IB_PRE VCMI VCMO VRB ENA ENA_B RGOOD k
 Xpre VDD VSS INP INN VCMI IB_PRE RGOOD ENA ENA_B PRE kabenv_pre
 Xota VDD VSS INP INN OTAP OTAN CMS CMS IB_OTA VCMI VCMO ENA ENA_B kabenv_ota
 Xcoup OTAP OTAN RECP RECN VRB VSS kabenv_coupling
-Xrect VDD VSS RECP RECN IRECT IREP IB_RECT ENA ENA_B kabenv_rect
+Xrect VDD VSS RECP RECN IRECT IREP IB_RECT ENA ENA_B VRB kabenv_rect
 Xpkd VDD VSS IRECT IREP OUT REF IB_PKD ENA ENA_B kabenv_pkd
 
 * inter-block wires

@@ -76,10 +76,13 @@ XMout_pre IB_PRE vbp_out VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32
 * VCMI replica of the OTA input side at 20 uA, 1/12.5 of its 250 uA
 * The replicas run with ENA only. Left on in standby, they hold the OTA and rectifier
 * input pairs on against their power-down clamps, which drew 0.38 mA at tt.
+* The OTA pair sits on tails, so VCMI is the pair's VGS plus the tails' VDS. A triode NMOS
+* under the diode, gated by VCMI, gives that VDS. Its drop is 2.1 to 2.4 times the tails'
+* VDSAT over the corners, which keeps them at least 58 mV into saturation.
 XMcmi_src cmi_drain vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMcmi_switch VCMI ENA_B cmi_drain VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain side, so the source sees the same VSG as XMsrc_diode
-XMcmi_in VCMI VCMI cmi_deg VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ OTA input density, widened for the narrow-width shift
-XMcmi_deg cmi_deg VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode degeneration, gate on VCMI as in the OTA
+XMcmi_in VCMI VCMI cmi_lift VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ OTA input density, widened for the narrow-width shift
+XMcmi_lift cmi_lift VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMcmi_clamp VCMI ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCcmi_dec VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 

@@ -17,15 +17,26 @@ XMcasc_off VCP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as
 XRbias_p INP VCMI VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm keeps the 100 ohm source unloaded
 XRbias_n INN VCMI VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
-* input pair, degenerated to VSS with no tail
-* The degeneration geometry is replicated by VCMI in kabenv_bias and must change with it.
+* input pair on two tails, degenerated between the sources
+* A common-mode input moves both sources together and the tails hold the current, so the
+* pair rejects it. The triode device between the sources carries only the differential
+* current, and its VGS is the pair's own, so its resistance follows the pair over the corners.
+* VCMI in kabenv_bias replicates the pair device and the tails' headroom and must change with them.
 XMpair_p drain_p INP source_p VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMpair_n drain_n INN source_n VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMdeg_p source_p VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ triode, about 350 ohm
-XMdeg_n source_n VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ triode, about 350 ohm
+XMtail_p source_p tail_gate VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=20 ad=21.75 as=23.92 pd=155.8 ps=171.4 $ 250 uA
+XMtail_n source_n tail_gate VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=20 ad=21.75 as=23.92 pd=155.8 ps=171.4 $ 250 uA
+XMdeg source_p VCMI source_n VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.5 nf=4 ad=1.566 as=2.349 pd=11.96 ps=17.94 $ triode, about 900 ohm
 * The capacitor across the two sources lifts the differential gain above about 300 MHz
 * against the R_L C_L output pole. It carries no common mode, so the CMFB loop is unchanged.
-XCdeg source_p source_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
+XCdeg source_p source_n sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 180 fF
+
+* tail gate filter
+* The tail gates sit behind an RC from IBIAS. On IBIAS directly, their Cgd fed the source
+* swing back into every sink on that node, and 100 MHz rejection fell by 4.5 dB.
+XRtail_gate IBIAS tail_gate VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm
+XCtail_gate1 tail_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 2 pF in two units, each within the MIM generator's 30 um side
+XCtail_gate2 tail_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * gyrator-C load
 * The CS device is also the mirror input. Its gate is driven by the follower, whose gate
@@ -130,4 +141,5 @@ Cw_gate_p gate_p VSS 2f
 Cw_gate_n gate_n VSS 2f
 Cw_source_p source_p VSS 5f
 Cw_source_n source_n VSS 5f
+Cw_tail_gate tail_gate VSS 5f
 .ends kabenv_ota

@@ -7,6 +7,29 @@ XMbias IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22
 XMpbias_sink pbias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 10 uA into the PMOS mirror
 XMpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ wide for a low VDSAT at 1.62 V
 
+* discharge current
+* The pair steers its tail into a 1:3 PMOS mirror that feeds XRset, so rset
+* settles near the bias diode's VGS and the sinks carry VGS/R rather than the
+* constant-gm current, which falls 2.3 times from ff to ss_cold. The loop gain
+* is only about 12, and XCset makes rset the one slow node.
+XMamp_tail amp_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.1 uA
+XMamp_ref dis_gate IBIAS amp_tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low density, so the tail keeps 0.1 V under the bias diode VGS
+XMamp_sense VDD rset amp_tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMset_diode dis_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMset_source1 rset dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMset_source2 rset dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMset_source3 rset dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units, so the tail can lift rset to 1.5 VGS at ss_cold
+XRset1 rset rset_a VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ 4 x 77 kOhm, 2.1 uA from 0.64 V at tt
+XRset2 rset_a rset_b VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRset3 rset_b rset_c VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRset4 rset_c VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XCset rset VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, the dominant pole
+XMcopy_source1 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcopy_source2 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcopy_source3 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_diode1 sink_gate sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_diode2 sink_gate sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * current to voltage load
 XRload IIN vref VSS sky130_fd_pr__res_high_po w=1 l=4.7 $ 1.9 kOhm, 1.4 kOhm at OUT after the follower
 
@@ -16,13 +39,21 @@ XCstore1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ 4 x 3.7 pF, large agains
 XCstore2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
 XCstore3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
 XCstore4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
-XMsink OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 4.5 uA, 0.27 V/us on 17 pF
+XMsink_out1 OUT sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, saturated near 60 mV at ss_cold
+XMsink_out2 OUT sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_out3 OUT sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_out4 OUT sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * REF, the same follower and store at quarter scale, fed by the idle replica
-XRref_load IREP vref VSS sky130_fd_pr__res_high_po w=1 l=18.8
+* Four units of XRload in series: one resistor of four times the length has the
+* same head resistance as one unit, sat 15 % under four units and left REF 2 mV low at tt and 10 mV at ff.
+XRref_load1 IREP ref_load_a VSS sky130_fd_pr__res_high_po w=1 l=4.7
+XRref_load2 ref_load_a ref_load_b VSS sky130_fd_pr__res_high_po w=1 l=4.7
+XRref_load3 ref_load_b ref_load_c VSS sky130_fd_pr__res_high_po w=1 l=4.7
+XRref_load4 ref_load_c vref VSS sky130_fd_pr__res_high_po w=1 l=4.7
 XMref_follow VDD IREP REF VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCref_store REF VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-XMref_sink REF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.625 l=1 nf=1 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
+XMsink_ref REF sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of the four on OUT
 
 * replica stack
 * The stack is two gate-source drops above a small base, so the sense
@@ -50,6 +81,8 @@ XMoff_pbias pbias ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 XMoff_top stack_top ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
 XMoff_shunt shunt_gate ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
 XMoff_vref vref ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
+XMoff_dis_gate dis_gate ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_sink_gate sink_gate ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_out OUT ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears 15 pF in well under 1 us
 XMoff_ref REF ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -66,5 +99,9 @@ Cw_stack_top stack_top VSS 3f
 Cw_stack_mid stack_mid VSS 3f
 Cw_stack_base stack_base VSS 2f
 Cw_shunt_gate shunt_gate VSS 3f
+Cw_dis_gate dis_gate VSS 5f
+Cw_amp_tail amp_tail VSS 2f
+Cw_rset rset VSS 10f
+Cw_sink_gate sink_gate VSS 10f
 
 .ends kabenv_pkd
