@@ -119,6 +119,19 @@ Power-down state that does not converge
    kit's cj and cjsw at that bias) until extraction replaces them, and pd, standby, startup,
    enable and onoff all run (sign-off sim at each corner).
 
+Common-mode tones read as signal
+   With no tail under the pair, a common-mode tone at the inputs came out at about two thirds of
+   an equal differential one. The pair now sits on two tail sources (XMtail_p and XMtail_n) with
+   the triode degeneration between the sources, and VCMI is lifted by a tail VDSAT in the bias
+   block (XMcmi_lift). The tail gate first took its bias straight from a mirror, and the tails'
+   gate-drain capacitance coupled the source swing onto it, which cost about 4.5 dB of rejection at
+   100 MHz. A 20 kOhm resistor and 2 x 1 pF to VSS now hold the tail gate, and the cm bench reads
+   22.5 dB at ss_cold and 26.8 to 28.7 dB at the other corners.
+
+MIM units over the generator's size
+   The kit's MIM generator draws at most 30 um a side, so the tail-gate capacitor of 44.8 um was
+   split into two repeated units of 22.4 um.
+
 Bias
 ----
 
@@ -140,6 +153,19 @@ Return node of the sense resistor
    a replica stack that still cancels the follower's VGS. At L=0.15 the sense device let the node
    move 24 mV with signal (DIBL), so it is L=0.3. A bare 5 pF on that node rang near 100 MHz and
    cost 0.31 dB at 450 MHz, so it has 180 ohm in series.
+
+REF a few millivolts low
+   REF's load was one res_high_po of four times XRload's length. Its head resistance counts once
+   where OUT's counts four times over in the scaled sense, so it sat 15 % under four units and left
+   REF 2 mV low at tt and 10 mV at ff. Four series units of XRload's own size give the same ratio at
+   every corner, and the flat bench read OUT minus REF with no carrier at 0.3 uV at tt.
+
+Discharge from the constant-gm reference
+   The sink current came from the 20 uA reference, which spreads 2.3 times from ff to ss_cold, so a
+   fall that met at ss_cold left too much ripple at ff. A small loop now forces the bias diode's
+   VGS across four series res_high_po units (XRset1 to XRset4), and the sinks copy VGS/R. The
+   loop's gain is only about 12, and XCset makes rset its one slow node (loops_pkd, row
+   loop_discharge).
 
 Rectifier
 ---------

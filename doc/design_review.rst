@@ -139,8 +139,8 @@ Revision 2
    * - R12
      - serious
      - A constant-gm discharge spreads 2.3 times over the corners, so fall and ripple cannot both hold.
-     - Not built yet: the discharge still comes from the constant-gm reference. The OUT sink is in triode at idle at ss_cold, and every V over R reference checked by hand ran out of headroom at 1.62 V and -40 C.
-     - flat (ripple with and without load) and step at every corner.
+     - A loop forces the bias diode's VGS across a res_high_po string, and the sinks copy VGS/R, so the discharge no longer follows the constant-gm reference.
+     - flat (ripple with and without load) and step at every corner, and the discharge loop's kick in loops_pkd (row loop_discharge).
    * - R13
      - serious
      - Rectifier offset makes alternate peaks differ, so ripple fails in most mismatch samples.
@@ -164,7 +164,7 @@ Revision 2
    * - R17
      - moderate
      - A common-mode input tone reads as signal at about two thirds of a differential one.
-     - Decided, not built: the OTA rejects common mode, with a tail source under the pair and VCMI raised by the tail's VDSAT, before the OTA is drawn. The rectifier keeps a cell on each side.
+     - The OTA rejects common mode with a tail source under each side of the pair and VCMI raised by the tail's VDSAT. The rectifier keeps a cell on each side.
      - cm at every corner (stretch row cm_rejection).
    * - R18
      - moderate

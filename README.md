@@ -29,10 +29,10 @@ with estimated wire loads. Nothing is drawn yet, so every figure below is from t
 |---|---|---|
 | kabenv_bias | VDD VSS EN PD IB_OTA IB_RECT IB_PKD IB_PRE VCMI VCMO VRB ENA ENA_B RGOOD | 20 uA constant-gm reference with start-up, EN/PD decode, 20 uA to each block, replica voltages VCMI and VRB, VCMO at half the supply, reference-good flag |
 | kabenv_pre | VDD VSS INP INN VCMI IBIAS RGOOD ENA ENA_B PRE | precharge of INP and INN to VCMI after enable, through its own output devices, from RGOOD until both inputs are near VCMI or a timeout |
-| kabenv_ota | VDD VSS INP INN OUTP OUTN CMS CMI IBIAS VCMI VCMO ENA ENA_B | degenerated pair with a MIM across its sources, gyrator-C active-inductor loads with an isolated-well follower and a diode-referenced Rw, cascode mirrors into 2 x 4.2 kOhm, CMFB with tracking sinks; CMS and CMI are joined at the top level |
+| kabenv_ota | VDD VSS INP INN OUTP OUTN CMS CMI IBIAS VCMI VCMO ENA ENA_B | degenerated pair on two tail sources with a MIM across its sources, gyrator-C active-inductor loads with an isolated-well follower and a diode-referenced Rw, cascode mirrors into 2 x 4.2 kOhm, CMFB with tracking sinks; CMS and CMI are joined at the top level |
 | kabenv_coupling | INP INN OUTP OUTN VRB VSS | 1 pF MIM and 100 kOhm res_high_po a side, 1.41 MHz; VSS is the resistor body |
-| kabenv_rect | VDD VSS INP INN IOUT IREP IBIAS ENA ENA_B | degenerated pair with DC sources trimmed by a servo on a quarter-scale replica cell, two regulated half-wave cells, output mirror sourcing IOUT; the replica's idle output is IREP |
-| kabenv_pkd | VDD VSS IIN IREP OUT REF IBIAS ENA ENA_B | 1.9 kOhm load on a replica-held node, NMOS follower onto 15 pF, constant discharge, and a quarter-scale copy fed by IREP that gives REF; OUT and REF pulled to VSS when off |
+| kabenv_rect | VDD VSS INP INN IOUT IREP IBIAS ENA ENA_B VRB | degenerated pair with DC sources trimmed by a servo on a half-scale replica cell with its inputs on VRB, two regulated half-wave cells, output mirror sourcing IOUT; the replica's idle output is IREP |
+| kabenv_pkd | VDD VSS IIN IREP OUT REF IBIAS ENA ENA_B | 1.9 kOhm load on a replica-held node, NMOS follower onto 15 pF, discharge set by VGS over a res_high_po string, and a quarter-scale copy fed by IREP that gives REF; OUT and REF pulled to VSS when off |
 
 ## Results
 
