@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kabenv.toml
 CORNER ?= tt
 
-.PHONY: all chain test signoff lock plots crossings results clean
+.PHONY: all chain test signoff lock plots crossings results clean layout
 
 all: chain
 
@@ -29,6 +29,11 @@ plots:
 
 clean:
 	rm -rf build
+
+# the OTA's layout, drawn by the kit's Magic generators: build/layout/kabenv_ota.gds
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kabenv_ota.tcl < /dev/null
 
 crossings:
 	tclsh scripts/crossings.tcl
