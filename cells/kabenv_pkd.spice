@@ -27,6 +27,10 @@ XCset rset VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, the dominant pole
 XMcopy_source1 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcopy_source2 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcopy_source3 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcopy_source4 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcopy_source5 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcopy_source6 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcopy_source7 sink_gate dis_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven units against three in the loop, 1.2 VGS/R a sink unit
 XMsink_diode1 sink_gate sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMsink_diode2 sink_gate sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -34,26 +38,46 @@ XMsink_diode2 sink_gate sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 a
 XRload IIN vref VSS sky130_fd_pr__res_high_po w=1 l=4.7 $ 1.9 kOhm, 1.4 kOhm at OUT after the follower
 
 * follower, storage and discharge
-XMfollow VDD IIN OUT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ weak inversion, gate cap keeps the IIN pole above 3 GHz
-XCstore1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ 4 x 3.7 pF, large against the 2 pF load
-XCstore2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
-XCstore3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
-XCstore4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
-XMsink_out1 OUT sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, saturated near 60 mV at ss_cold
-XMsink_out2 OUT sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMsink_out3 OUT sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMsink_out4 OUT sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMfollow VDD IIN store VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ weak inversion, gate cap keeps the IIN pole above 3 GHz
+XCstore1 store VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ 4 x 3.7 pF, large against the 2 pF load
+XCstore2 store VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
+XCstore3 store VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
+XCstore4 store VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ one of four store units
+XMsink_out1 store sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, saturated above 50 mV at ss_cold
+XMsink_out2 store sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_out3 store sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_out4 store sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* REF, the same follower and store at quarter scale, fed by the idle replica
+* REF, a full copy of the follower, store and sinks, fed by the idle replica
+* At quarter scale the output filter and the pin load no longer scaled with
+* the store, so REF slewed at half the rate of OUT and an overshoot of IREP at
+* enable took 2.5 us to clear at ss.
 * Four units of XRload in series: one resistor of four times the length has the
 * same head resistance as one unit, sat 15 % under four units and left REF 2 mV low at tt and 10 mV at ff.
 XRref_load1 IREP ref_load_a VSS sky130_fd_pr__res_high_po w=1 l=4.7
 XRref_load2 ref_load_a ref_load_b VSS sky130_fd_pr__res_high_po w=1 l=4.7
 XRref_load3 ref_load_b ref_load_c VSS sky130_fd_pr__res_high_po w=1 l=4.7
 XRref_load4 ref_load_c vref VSS sky130_fd_pr__res_high_po w=1 l=4.7
-XMref_follow VDD IREP REF VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCref_store REF VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-XMsink_ref REF sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of the four on OUT
+XMref_follow VDD IREP ref_store VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XCref_store1 ref_store VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+XCref_store2 ref_store VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+XCref_store3 ref_store VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+XCref_store4 ref_store VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+XMsink_ref1 ref_store sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_ref2 ref_store sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_ref3 ref_store sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_ref4 ref_store sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output filters
+* The sinks draw about 9 uA at tt, so OUT is back from an overload in 1.6 us
+* (1.9 us at ss). The sawtooth this leaves at a 10 MHz carrier is smoothed by
+* a pole near 4 MHz with the 2 pF load. A 13 kOhm filter slowed the rise from
+* 0.13 to 0.24 us at tt, so the pole is kept this high. REF has the same
+* filter, so the zero level does not move.
+XRout_filter store OUT VSS sky130_fd_pr__res_high_po w=0.35 l=7 $ 6.5 kOhm
+XCout_filter OUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+XRref_filter ref_store REF VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XCref_filter REF VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
 * replica stack
 * The stack is two gate-source drops above a small base, so the sense
@@ -83,13 +107,17 @@ XMoff_shunt shunt_gate ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 XMoff_vref vref ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch, minimum size
 XMoff_dis_gate dis_gate ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_sink_gate sink_gate ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff_out OUT ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears 15 pF in well under 1 us
+XMoff_store store ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears 15 pF in well under 1 us
+XMoff_out OUT ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoff_ref_store ref_store ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMoff_ref REF ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimate
 Cw_iin IIN VSS 5f
-Cw_out OUT VSS 30f
+Cw_store store VSS 30f
+Cw_out OUT VSS 10f
 Cw_irep IREP VSS 5f
+Cw_ref_store ref_store VSS 30f
 Cw_ref REF VSS 10f
 Cw_vref vref VSS 10f
 Cw_ref_damp ref_damp VSS 20f

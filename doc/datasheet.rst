@@ -71,7 +71,8 @@ The rectifier is a degenerated pair whose quiescent current is cancelled by PMOS
 half-wave cells steer the positive parts of the two signal currents into one output mirror. A
 quarter-scale idle replica of the cell gives IREP. The peak detector turns the output current
 into a voltage on a res_high_po, and an NMOS follower charges a 15 pF store that a constant
-current discharges. REF is the same follower, store and sink at quarter scale, fed by IREP. After
+current discharges. A 6.5 kOhm and 3.7 pF filter between the store and the pin smooths the ripple
+at low carriers. REF is a full copy of the follower, store, sink and filter, fed by IREP. After
 enable a buffer drives INP and INN to VCMI through its own output devices until both are within
 10 mV of it, or until a timeout.
 

@@ -32,7 +32,7 @@ with estimated wire loads. Nothing is drawn yet, so every figure below is from t
 | kabenv_ota | VDD VSS INP INN OUTP OUTN CMS CMI IBIAS VCMI VCMO ENA ENA_B | degenerated pair with a MIM across its sources, gyrator-C active-inductor loads with an isolated-well follower and a diode-referenced Rw, cascode mirrors into 2 x 4.2 kOhm, CMFB with tracking sinks; CMS and CMI are joined at the top level |
 | kabenv_coupling | INP INN OUTP OUTN VRB VSS | 1 pF MIM and 100 kOhm res_high_po a side, 1.41 MHz; VSS is the resistor body |
 | kabenv_rect | VDD VSS INP INN IOUT IREP IBIAS ENA ENA_B | degenerated pair with DC sources trimmed by a servo on a quarter-scale replica cell, two regulated half-wave cells, output mirror sourcing IOUT; the replica's idle output is IREP |
-| kabenv_pkd | VDD VSS IIN IREP OUT REF IBIAS ENA ENA_B | 1.9 kOhm load on a replica-held node, NMOS follower onto 15 pF, constant discharge, and a quarter-scale copy fed by IREP that gives REF; OUT and REF pulled to VSS when off |
+| kabenv_pkd | VDD VSS IIN IREP OUT REF IBIAS ENA ENA_B | 1.9 kOhm load on a replica-held node, NMOS follower onto 15 pF, constant discharge, a 6.5 kOhm and 3.7 pF filter to the pin, and a full copy fed by IREP that gives REF; OUT and REF pulled to VSS when off |
 
 ## Results
 
