@@ -63,18 +63,21 @@ XMsteer_n2 sum_n gate_n drain_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0
 * width. Once the steering current falls to about 5 uA the selector can no longer
 * sink its 40 uA load, hold rises and the dump takes the excess. The steering gate
 * therefore stops near its edge instead of swinging to the rail.
+* The hold node cannot fall below the drain node, so a dump never fully turns off.
+* At ff the drain node sits near 0.66 V, and a minimum-length dump kept 12 uA
+* there, whose transconductance took most of the small signal.
 XMselect_p1 hold_p gate_p drain_p VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 10x the steering device
 XMselect_p2 hold_p gate_p drain_p VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMselect_load_p1 hold_p pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA, long because its current enters the drain node
 XMselect_load_p2 hold_p pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMdump_p1 drain_p hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sinks up to the full DC source current
-XMdump_p2 drain_p hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdump_p1 drain_p hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ L=0.2 keeps its floor near 3 uA at ff
+XMdump_p2 drain_p hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMselect_n1 hold_n gate_n drain_n VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 10x the steering device
 XMselect_n2 hold_n gate_n drain_n VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMselect_load_n1 hold_n pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA, long because its current enters the drain node
 XMselect_load_n2 hold_n pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMdump_n1 drain_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sinks up to the full DC source current
-XMdump_n2 drain_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdump_n1 drain_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ L=0.2 keeps its floor near 3 uA at ff
+XMdump_n2 drain_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * summing and output mirrors
 XMsum_p1 sum_p sum_p out_top VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ small, keeps the sum pole near 2 GHz
@@ -115,7 +118,7 @@ XMrep_amp_load_p rep_gate_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 
 XMrep_steer_p rep_sum_p rep_gate_p rep_drain_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrep_select_p rep_hold_p rep_gate_p rep_drain_p VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMrep_select_load_p rep_hold_p pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMrep_dump_p rep_drain_p rep_hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrep_dump_p rep_drain_p rep_hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrep_sum_p rep_sum_p rep_sum_p out_top VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrep_out_p IREP rep_sum_p out_top VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrep_amp_n rep_gate_n rep_drain_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -123,23 +126,33 @@ XMrep_amp_load_n rep_gate_n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 
 XMrep_steer_n rep_sum_n rep_gate_n rep_drain_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrep_select_n rep_hold_n rep_gate_n rep_drain_n VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMrep_select_load_n rep_hold_n pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMrep_dump_n rep_drain_n rep_hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrep_dump_n rep_drain_n rep_hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrep_sum_n rep_sum_n rep_sum_n out_top VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrep_out_n IREP rep_sum_n out_top VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrep_pedestal IREP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 7.5 uA
 
 * replica servo
-* The servo holds each replica dump at a fixed share of its steering current.
-* The sense copies set that share high enough to damp the drain-hold loops at ff.
-XMsense_p servo rep_sum_p out_top VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsense_n servo rep_sum_n out_top VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsense_dump_p servo rep_hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsense_dump_n servo rep_hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtrim pgate servo VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0 to 10 uA into the pgate leg
-* The series resistor puts a zero under the servo's crossover. With 1 pF alone the
-* servo overshot by 35 % at ss_cold, and 4 pF held REF off for 0.5 us after enable.
+* The servo balances a full-size copy of each replica steering current against a
+* full-size copy of its dump. The dump copies sit under cascodes on the steering
+* gates, so their drains follow the replica drain node. The dump then settles at
+* 0.8 (ss_cold) to 2.3 (ff) times the steering current, near the gain peak at
+* every corner.
+XMsense_steer_p1 servo rep_sum_p out_top VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMsense_steer_n1 servo rep_sum_n out_top VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMsense_dump_p sense_p rep_hold_p VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMsense_cascode_p servo rep_gate_p sense_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsense_dump_n sense_n rep_hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMsense_cascode_n servo rep_gate_n sense_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtrim pgate servo trim_foot VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The trim is degenerated by 45 kOhm to set the servo's loop gain. Its drop stays
+* under the 0.3 V pgate level at ss_cold. The switch opens the trim leg in
+* power-down, where the servo node is precharged to VDD.
+XRtrim trim_foot trim_source VSS sky130_fd_pr__res_high_po w=0.35 l=46 $ 45 kOhm
+XMtrim_enable trim_source ENA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The series resistor puts a zero under the servo's crossover. 20 kOhm kept the
+* loop gain above one past the pgate pole, and the servo overshot at ss.
 XCservo servo_zero VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
-XRservo servo servo_zero VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm
+XRservo servo servo_zero VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kOhm
 
 * local bias
 XMbias IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA from kabenv_bias
@@ -163,7 +176,10 @@ XMoff_pgate pgate ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 XMoff_pbias pbias ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_sum_p sum_p ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_sum_n sum_n ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff_servo servo ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The servo starts from VDD, so the sources start strong and the dumps take the
+* excess. Steering then stays at its floor and IREP and IOUT rise to idle from
+* below while the servo falls.
+XMoff_servo servo ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_rep_drain_p rep_drain_p ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_rep_drain_n rep_drain_n ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_rep_gate_p rep_gate_p ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
