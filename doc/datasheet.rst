@@ -62,16 +62,18 @@ The usual wake-up takes PD low and EN high together.
 Operation
 ---------
 
-The OTA converts the input into a differential current with triode-degenerated NMOS devices,
-with a MIM across the two sources, and mirrors it through gyrator-C active-inductor loads into a
+The OTA converts the input into a differential current with triode-degenerated NMOS devices on
+two tail sources, which reject common mode, with a MIM across the two sources, and mirrors it through gyrator-C active-inductor loads into a
 2 x 4.2 kOhm load. The gyrator and the source capacitor lift the response near the output pole,
 so the OTA stays within +0.5 and -1 dB from 10 to 450 MHz at every corner. A 1 pF MIM and a
 100 kOhm res_high_po per side remove the OTA's offset with a high-pass corner between 1 and 2 MHz.
 The rectifier is a degenerated pair whose quiescent current is cancelled by PMOS sources, and two
 half-wave cells steer the positive parts of the two signal currents into one output mirror. A
-quarter-scale idle replica of the cell gives IREP. The peak detector turns the output current
+half-scale idle replica of the cell, with both inputs on VRB, gives IREP, and a servo on the
+replica sets the DC sources of both. The peak detector turns the output current
 into a voltage on a res_high_po, and an NMOS follower charges a 15 pF store that a constant
-current discharges. A 6.5 kOhm and 3.7 pF filter between the store and the pin smooths the ripple
+current discharges. That current is a VGS over a res_high_po string, so it spreads less over the
+corners than the reference current. A 6.5 kOhm and 3.7 pF filter between the store and the pin smooths the ripple
 at low carriers. REF is a full copy of the follower, store, sink and filter, fed by IREP. After
 enable a buffer drives INP and INN to VCMI through its own output devices until both are within
 10 mV of it, or until a timeout.

@@ -167,6 +167,19 @@ Discharge from the constant-gm reference
    loop's gain is only about 12, and XCset makes rset its one slow node (loops_pkd, row
    loop_discharge).
 
+Slow recovery after an overload
+   After a 1 V burst, OUT minus REF came back within 5 mV of zero only after 2.1 to 3.0 us (onoff
+   bench), because the discharge of about 4 uA slews the 15 pF store slowly. Ten copy sources
+   behind a 13 kOhm and 3.7 pF filter recovered in 1.24 us at tt, but the step rise grew from 0.13
+   to 0.24 us at tt and 0.33 us at ss. Seven copy sources (about 9 uA on OUT) behind 6.5 kOhm and
+   3.7 pF keep the 10 MHz sawtooth small and slow the rise less.
+
+REF behind the same filter at quarter scale
+   With a quarter-scale REF behind the same filter and pin load as OUT, REF's store no longer set
+   its time constant. After IREP overshot at enable, REF charged to 0.5 V at ss and cleared more
+   slowly than OUT, and enable took 2.48 us there. REF is now a full copy of OUT, fed by IREP
+   through four XRload units in series, so both pins settle alike.
+
 Rectifier
 ---------
 
@@ -230,6 +243,64 @@ Replica's drain-hold loop at ss_cold
    the peak detector read a 41 % swing past the starting level at ff, while the step kick read at
    the loop's amplifier output reads 12 %. The pulse reading includes charge moving into vref's
    damping capacitor, and the two methods have not been reconciled yet.
+
+Replica's local VRB copy
+   With the servo regulating, the main cells followed the replica's own error, because the
+   replica's local copy of VRB sat 4 to 13 mV below VRB. The replica now takes VRB itself on both
+   inputs, and it is built at half scale from the same devices as the main cell, which is two
+   copies of each.
+
+Servo compensation
+   With 1 pF alone on the servo node, a kick into pgate overshot by 24 to 35 % (loops_rect). With
+   4 pF the loop was damped, but at enable REF stayed off for about 0.5 us. A 1 pF MIM behind a
+   series res_high_po, which puts a zero under the crossover, damps it without the delay.
+
+Dead zone at ff from the dump floor
+   The flat bench read 1.50 V/V at ff against 2.50 at tt, with ripple_light_load at 5.33 %. A sweep
+   of the servo node showed that it already sat within 5 mV of the best idle point at every
+   corner, so the set point was not the cause. The hold node cannot fall below the drain node,
+   which sits near 0.66 V at ff, so a minimum-length dump never carried less than about 12 uA
+   there, and its transconductance took most of a small signal. The dumps are now L=0.2, which
+   lowers that floor to about 3 uA, and the flat bench read 1.91 V/V at ff. L=0.3 gave the same
+   gain at ff but cost 9.5 dB at 450 MHz at ss_cold. The longer dump still loads the hold node, so
+   the 450 MHz loss at ss_cold grew by about 1.4 dB (Rectifier droop attempts).
+
+Servo sense devices
+   The servo compared copies of the replica's currents made with 0.42 um and 1 um devices, whose
+   ratio to the 5 um replica devices moved a lot with narrow-width effects and with VDS. Full-size
+   copies now pull the servo node up (steering) and down (dump), and cascodes on the replica's
+   steering gates hold the dump copies' drains within about 20 mV of the replica's drain node. A
+   fixed dump target from pbias was tried first. A target below the dump floor at ff railed the
+   servo there, and one above it put ss deep on the dump side, where the drain node rang by 33 %.
+
+Servo start at enable
+   The servo node started from VSS, so the trim was off, the DC sources were weak and the steering
+   devices carried the excess at enable. IREP and IOUT overshot, and the enable bench never settled
+   at ss and took 2.78 us at ss_cold. The servo node is now held at VDD in power-down, so the
+   sources start strong, the dumps take the excess and the outputs rise to idle from below. The
+   enable bench read 1.36 us at ss and 1.25 us at ss_cold.
+
+Layout
+------
+
+Extracted OTA flat at tt only
+   The first drawn OTA lost 3 to 4 dB at 450 MHz at ss and ss_cold on its extraction, against the
+   schematic's estimated wire loads of 2 to 10 fF a net. The loss was spread over the drain, gate,
+   output and shift nets, and the drain carried 49 fF, of which 14 fF was the load MIM's bottom
+   plate. The load MIM now turns its top plate to the drain, the drain MIM was dropped since the
+   drain's own wiring gives that capacitance, and the output sinks moved next to the cascodes.
+   The other MIMs were cut so that each node's total stays as intended, and the source capacitor
+   grew from 180 to 208 fF to restore the lift.
+
+Common-mode rejection with the drawn wire loads
+   With the extracted wire loads in the schematic, cm_rejection fell to 15.4 dB at ss_cold. The
+   tracking branch of the CMFB is now twice as wide (1/5 replicas), which brought it back to
+   21.7 dB, and the common-mode error at ss rose from 71 to 79 mV.
+
+Couplings across Rw
+   The wiring couples the active inductor's gate and tuning nodes to the shift node by 2.5 and
+   6 fF. Lumped to VSS they overstated the 450 MHz gain by up to 0.5 dB, because across Rw they
+   bypass it, so the schematic's wire file keeps them as couplings.
 
 Benches
 -------

@@ -104,8 +104,8 @@ Second review
      - serious
      - Signal figures subtract a baseline from a separate run, which a user cannot obtain, and no
        row limits its spread.
-     - REF, a quarter-scale replica of the peak detector fed by a replica of the rectifier's idle
-       output current. Every chain bench now reads OUT minus REF, and no bench runs a baseline.
+     - REF, a replica of the peak detector fed by a replica of the rectifier's idle output
+       current. Every chain bench now reads OUT minus REF, and no bench runs a baseline.
      - flat prints OUT minus REF with no carrier (row zero_level) at every corner, and its gain
        and ripple under 10 mismatch samples (rows function_mismatch and ripple_mismatch).
 

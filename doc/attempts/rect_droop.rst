@@ -53,6 +53,17 @@ the replica's fingers, and the peak detector's REF sink became one of four OUT s
 rect_ac read -0.90, -1.34, -4.95 and -0.06 dB (sign-off sim at each corner). Not kept, because
 ss got worse and ss_cold did not move.
 
+Attempt 5: longer dumps for the floor at ff
+-------------------------------------------
+
+The hold node cannot fall below the drain node, so at ff a minimum-length dump never carried less
+than about 12 uA and took most of a small signal (Dead zone at ff from the dump floor, in the
+design notes). At L=0.3 the dumps lowered that floor, but rect_ac read -1.17 dB at ss and -9.5 dB
+at ss_cold. At L=0.2 it read -0.25, -0.84, -7.53 and +0.19 dB at tt, ss, ss_cold and ff (sign-off
+sim of rect_ac at each corner), and L=0.2 is kept for the gain it gives back at ff. The larger
+dump gate loads the hold node, whose late slew is the cause at ss_cold, so this attempt moved
+ss_cold the wrong way.
+
 Next
 ----
 
