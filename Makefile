@@ -4,12 +4,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kabenv.toml
 CORNER ?= tt
 
-.PHONY: all chain test signoff lock plots crossings results clean layout
+.PHONY: all chain test signoff lock plots crossings results clean layout extraction
 
 all: chain
 
 # the whole chain at one corner, with its main figures
-chain:
+chain: extraction
 	$(SIGNOFF) sim $(CONFIG) flat --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim $(CONFIG) conform --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --samples 0
@@ -20,7 +20,7 @@ test:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-signoff:
+signoff: extraction
 	$(SIGNOFF) run $(CONFIG)
 
 # datasheet plots from the last sign-off run (needs gnuplot)
@@ -35,7 +35,12 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kabenv_ota.tcl < /dev/null
 
-crossings:
+# the netlist that the sign-off simulates: Magic's extraction and the well junctions it leaves out
+extraction: layout
+	$(SIGNOFF) extract signoff/kabenv_ota.toml -D wells=
+	tclsh scripts/wells.tcl
+
+crossings: extraction
 	tclsh scripts/crossings.tcl
 
 # doc/results.md from the last sign-off run, e.g. make results RUN="signoff run on commit abc1234"

@@ -1,4 +1,6 @@
 * ota_ac: OTA differential response from 1 MHz to 3 GHz with its bias and next-stage load
+* The OTA is its extracted netlist, whose devices are renumbered, so the margins of its
+* devices are read by the headroom bench instead.
 
 Vdd vdd 0 {vdd}
 Xbias vdd 0 en pd ib_ota ib_rect ib_pkd ib_pre vcmi vcmo vrb ena ena_b rgood kabenv_bias
@@ -35,31 +37,8 @@ Rpd pdx pd 200
 set num_threads=1
 op
 
-* margins in mV, printed as margin_DEVICE
-let min_margin = 1e6
-foreach device xmpair_p xmpair_n xmfollow_p xmfollow_n xmsink_p xmsink_n xmtune_sink_p xmtune_sink_n xmrw_sink_p xmrw_sink_n xmsink_track_p xmsink_track_n xmsink_cm_p xmsink_cm_n xmtrack_diode xmcm_sense xmcm_ref xmcm_out xmbias xmcasc_sink
-  set vds = "@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vds]"
-  set vdsat = "@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vdsat]"
-  let margin = 1000 * (abs($vds) - abs($vdsat))
-  echo "margin_$device = $&margin"
-  if margin < min_margin
-    let min_margin = margin
-  end
-end
-foreach device xmload_p xmload_n xmcopy_p xmcopy_n xmcasc_p xmcasc_n xmtrack_p xmtrack_n xmtrack_casc xmtune_p xmtune_n xmcm_diode xmcm_copy xmcasc_bias
-  set vds = "@m.xota.{$device}.msky130_fd_pr__pfet_01v8[vds]"
-  set vdsat = "@m.xota.{$device}.msky130_fd_pr__pfet_01v8[vdsat]"
-  let margin = 1000 * (abs($vds) - abs($vdsat))
-  echo "margin_$device = $&margin"
-  if margin < min_margin
-    let min_margin = margin
-  end
-end
-echo "min_margin_mv = $&min_margin"
 let cm_error = 1000 * ((v(otap) + v(otan)) / 2 - v(vcmo))
 echo "cm_error_mv = $&cm_error"
-let rw = 1e-3 / @m.xota.xmrw_p.msky130_fd_pr__pfet_01v8[gds]
-echo "rw_kohm = $&rw"
 
 save otap otan
 ac dec 50 1meg 3g

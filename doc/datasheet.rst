@@ -7,8 +7,9 @@ on-off-keyed wake-up and signal-strength readings while the radio sleeps, with a
 ADC sampling input on OUT.
 
 The envelope is read as OUT minus REF. REF is a replica of OUT with no carrier, so a comparator or
-a differential ADC input across the two sees only the envelope. Every figure is from the schematic
-(no layout is extracted yet). Rows still open are listed in ``signoff/pending``.
+a differential ADC input across the two sees only the envelope. Every figure is simulated with the
+OTA's extracted layout and the other blocks' schematics. Rows still open are listed in
+``signoff/pending``.
 
 Pins
 ----
@@ -63,8 +64,8 @@ Operation
 ---------
 
 The OTA converts the input into a differential current with triode-degenerated NMOS devices on
-two tail sources, which reject common mode, with a MIM across the two sources, and mirrors it through gyrator-C active-inductor loads into a
-2 x 4.2 kOhm load. The gyrator and the source capacitor lift the response near the output pole,
+two tail sources, which reject common mode, with a MIM across the two sources, and mirrors it
+through gyrator-C active-inductor loads into a 2 x 4.2 kOhm load. The gyrator and the source capacitor lift the response near the output pole,
 so the OTA stays within +0.5 and -1 dB from 10 to 450 MHz at every corner. A 1 pF MIM and a
 100 kOhm res_high_po per side remove the OTA's offset with a high-pass corner between 1 and 2 MHz.
 The rectifier is a degenerated pair whose quiescent current is cancelled by PMOS sources, and two
@@ -73,8 +74,8 @@ half-scale idle replica of the cell, with both inputs on VRB, gives IREP, and a 
 replica sets the DC sources of both. The peak detector turns the output current
 into a voltage on a res_high_po, and an NMOS follower charges a 15 pF store that a constant
 current discharges. That current is a VGS over a res_high_po string, so it spreads less over the
-corners than the reference current. A 6.5 kOhm and 3.7 pF filter between the store and the pin smooths the ripple
-at low carriers. REF is a full copy of the follower, store, sink and filter, fed by IREP. After
+corners than the reference current. A 6.5 kOhm and 3.7 pF filter between the store and the pin
+smooths the ripple at low carriers. REF is a full copy of the follower, store, sink and filter, fed by IREP. After
 enable a buffer drives INP and INN to VCMI through its own output devices until both are within
 10 mV of it, or until a timeout.
 
@@ -88,17 +89,19 @@ sign-off run that it names.
 
 .. image:: carrier.png
 
+Both plots are OUT minus REF at tt, with the OTA extracted, from the sign-off run that their
+captions name (conform and bw benches).
+
 Limitations of this release
 ---------------------------
 
+Each is an open row of the results table, with its figure there and its reason in
+``signoff/pending``.
+
 - At ss_cold (1.62 V, -40 C) the rectifier's held drain node slews late, and the conversion gain
-  at 450 MHz falls below 1 V/V.
-- OUT minus REF with no carrier is not zero yet: the replica does not match the main rectifier's
-  idle current, and the error is largest at ff. The on-off-keying eye and the recovery after an
-  overload both sit on that error.
-- The rectifier's input-referred offset is about 1.9 mV sigma, over the specification's 5 mV at
-  3 sigma.
-- A common-mode tone at the inputs reads as signal, at about half of an equal differential tone at
-  tt and up to 0.7 of it at ff (cm_rejection in the results table).
-- The two plots above come from an earlier cut of the chain and show OUT alone, not OUT minus
-  REF.
+  at 450 MHz falls below 1 V/V (function, flat_ratio, rect_droop).
+- The 20 mV point of the transfer falls short of the line fit by more than 1 dB at ss_cold and in
+  two of the ten mismatch samples (conformance, conformance_mismatch).
+- The rectifier's input-referred offset is over the specification's 5 mV at 3 sigma, since the
+  servo trims the replica and not the main pair (rect_offset).
+- The real-number model is not built yet (model_agreement).

@@ -300,7 +300,32 @@ Common-mode rejection with the drawn wire loads
 Couplings across Rw
    The wiring couples the active inductor's gate and tuning nodes to the shift node by 2.5 and
    6 fF. Lumped to VSS they overstated the 450 MHz gain by up to 0.5 dB, because across Rw they
-   bypass it, so the schematic's wire file keeps them as couplings.
+   bypass it, so the schematic's wire file kept them as couplings. The chain now simulates the
+   extraction itself, which keeps every coupling.
+
+Well junctions missing from the extraction
+   Magic's C-only extraction holds no junction of the isolated p-wells under the current mirrors,
+   which the schematic's wire file carried as 12 fF from each mirror node to VDD. Left out, they
+   moved the OTA's flatness by about 0.2 dB (schematic with its wire loads, tt 0.39 to 0.22 dB,
+   ss_cold 0.34 to 0.15 dB, ff -0.50 to -0.59 dB). ``make extraction`` now adds them to Magic's
+   netlist with ``scripts/wells.tcl``, and the sign-off simulates that netlist.
+
+CMFB margin on the extraction
+   On the extracted OTA the cmfb bench read 39.96 degrees at ff (66 at best elsewhere), against
+   56 on the schematic with estimated wire loads. The loop has 17 dB of DC gain, a dominant pole
+   near 60 MHz at the outputs and several poles near 1 GHz at cm_diode, CMC and CMS, so at the
+   300 MHz crossover each costs 15 to 20 degrees. A 1:3 copy gave 51 degrees but raised the output
+   common-mode error, and a 1 pF MIM on CMC had already cost margin. A 200 fF MIM from CMI to CMC
+   passes the two diode stages at high frequency and puts a zero near the crossover: 62, 84, 87
+   and 54 degrees at tt, ss, ss_cold and ff drawn and extracted (sign-off sim of cmfb), with 80 fF
+   giving only 44.6 degrees at ff. cm_rejection rose from 22.4 to 24.4 dB at ss_cold.
+
+Headroom read from renamed devices
+   The extracted OTA is flat and its devices are numbered, so ``@m.xota.xmtail_p...`` no longer
+   exists. The headroom bench now places a sense copy of each device, of the same size, with its
+   gate and body on the OTA's nets and its drain and source driven by sources that follow the
+   OTA's nets, and reads the copy's VDS and VDSAT. On the schematic it gives the same margins as
+   the direct reading did (scratch run at tt).
 
 Benches
 -------

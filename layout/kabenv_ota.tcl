@@ -444,6 +444,10 @@ single XRcm_tail 1.6 [expr {$yC1 + 5.0}] res 0.35 9
 row $yC1 5.5 {
     {XCtail_gate 0 mim 22.4 22.4}
 }
+# CMFB feed-forward MIM right of the filter, flipped so that the top plate (CMI) is on the
+# right, clear of the follower gate MIM above
+mim XCcm_ff 10 10
+put XCcm_ff [u 44.29] [u $yC1] 1
 
 # resistors at the outer edges; the 72 um one is two halves joined at the bottom
 set xr [expr {max($xp, 52.0) + 3.0}]
@@ -499,7 +503,7 @@ foreach h {p n} {
     lassign $dev(XRbot_${h}_b,B) xb y
     rect m2 $xa [expr {$y - 26}] $xb [expr {$y + 26}]
 }
-foreach c {XCdeg XCbot_p XCbot_n XCtop_p XCtop_n XCgate_p XCgate_n XCtail_gate_p XCtail_gate_n} {
+foreach c {XCdeg XCbot_p XCbot_n XCtop_p XCtop_n XCgate_p XCgate_n XCtail_gate_p XCtail_gate_n XCcm_ff} {
     mimwire $c
 }
 
@@ -634,12 +638,12 @@ net CMS -5.4 {XRload_p.B XRload_n.B}
 net track_d 27.4 {XMtrack_casc.D XMtrack_diode.D}
 net track_d 20.6 {XMtrack_diode.D XMtrack_diode.G XMtrack_off.D XMsink_track_p.G XMsink_track_n.G}
 net track_c 38.0 {XMtrack_casc.S XMtrack_p.D XMtrack_n.D}
-net CMC 16.0 {XMsink_cm_p.G XMsink_cm_n.G XMcm_out.D XMcm_out.G XMcm_off.D XMcm_copy.D@12.55}
+net CMC 16.0 {XMsink_cm_p.G XMsink_cm_n.G XMcm_out.D XMcm_out.G XMcm_off.D XMcm_copy.D@12.55 XCcm_ff.B@34.0}
 net cm_diode 26.2 {XMcm_sense.D XMcm_copy.G}
 net cm_diode 19.6 {XMcm_sense.D XMcm_diode.D XMcm_diode.G}
 net cm_tail -2.2 {XMcm_sense.S XMcm_ref.S XRcm_tail.T}
 net cm_switch -1.4 {XMcm_switch.D XRcm_tail.B@2.9}
-net CMI 13.6 {XMcm_sense.G}
+net CMI 13.6 {XMcm_sense.G XCcm_ff.T}
 net VCMO 13.6 {XMcm_ref.G}
 
 # ports, on the metal4 tracks

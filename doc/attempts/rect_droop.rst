@@ -3,8 +3,10 @@ Rectifier droop attempts
 
 The rect_ac bench drives the coupling network, rectifier and peak detector with 250 mV peak at
 10 and 450 MHz, and the project row holds the 450 MHz output within 1.3 dB of the 10 MHz one at
-every corner. The cut in the cells reads -0.40, -0.50, -5.15 and -0.03 dB at tt, ss, ss_cold and
-ff (sign-off sim of rect_ac at each corner). The figures below come from scratch ngspice runs of
+every corner. The cut in the cells reads -0.21, -0.79, -7.87 and +0.23 dB at tt, ss, ss_cold and
+ff (sign-off run of the working copy of commit 197f355 with the OTA extracted; rect_ac holds no
+OTA). The cut before attempt 5 read -0.40, -0.50, -5.15 and -0.03 dB (sign-off sim of rect_ac at
+each corner). The figures below come from scratch ngspice runs of
 the rect_ac deck with the kit's corner header, unless a sign-off run is named.
 
 Where the loss sits
@@ -69,5 +71,5 @@ Next
 
 The drain node needs a level set by a replica loop, so that it stays within 0.3 to 0.45 V at
 every corner. That window suits the pair's headroom at ss_cold and the dump's threshold at ff.
-The feed-forward at 1:2 with the dump-gate level shift can then be tried again. Best figure so far
-in the cells: -5.15 dB at ss_cold.
+The feed-forward at 1:2 with the dump-gate level shift can then be tried again. Best figure so far:
+-5.15 dB at ss_cold, from the cut before attempt 5.

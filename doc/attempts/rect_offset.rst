@@ -71,3 +71,14 @@ follows the corner. Lowering the sense ratio from 0.17 to 0.15 pushes the servo 
 rail. With XMnominal at W=1.5 the servo regulates at every corner, but the main cell then follows
 the replica's VRB error (Zero level attempts, attempt 3), so that cut was not kept and no rectos
 run was made of it. Best figure: -6.54 to +3.74 mV over 40 samples, from attempt 5.
+
+Attempt 7: half-scale replica on VRB, servo from full-size copies
+-----------------------------------------------------------------
+
+The replica became half scale from the main cell's own devices and takes VRB itself, and the
+servo compares full-size cascoded copies of its dump and steering currents, so it regulates at
+every corner (loops_rect overshoot at most 2.8 %). The trim now follows the replica, not the
+corner, but the main pair's threshold spread is still untrimmed: the sign-off run of the working
+copy of commit 197f355 with the OTA extracted read -7.27 to +5.89 mV over 40 samples. Best figure
+so far: -5.67 to +5.64 mV, in the sign-off run of commit f5e8af4.
+

@@ -45,3 +45,12 @@ because XMpbias_sink runs at a VDS of 0.21 to 0.39 V while the diode it copies s
 so the replica pair's current is 4 to 8 % low. The next cut takes the replica's gate from VRB
 itself, gives the main and replica cells the same finger widths and drain voltages, and only then
 lowers XMnominal so that the servo trims both. Best figure so far in the cells: 75 mV at ff.
+
+Result
+------
+
+The cut that followed gave the replica VRB itself and built it at half scale from the main cell's
+own devices, with the servo comparing full-size copies of its currents. The row is met: the
+sign-off run of the working copy of commit 197f355 with the OTA extracted read at most 0.015 mV
+of OUT minus REF with no carrier over the four corners.
+
