@@ -9,7 +9,7 @@ XMbias IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.
 XMbias_off IBIAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output cascode gate
-XMcasc_bias VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.8 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ narrow so its VSG exceeds the mirror's by a VDSAT
+XMcasc_bias VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.8 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ narrow so its VSG exceeds the mirror's by a VDSAT; 1.3 um splits the headroom between copy and cascode at ss with low passives
 XMcasc_sink VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMcasc_off VCP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -29,7 +29,7 @@ XMtail_n source_n tail_gate VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=20 ad
 XMdeg source_p VCMI source_n VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.5 nf=4 ad=1.566 as=2.349 pd=11.96 ps=17.94 $ triode, about 900 ohm
 * The capacitor across the two sources lifts the differential gain above about 300 MHz
 * against the R_L C_L output pole. It carries no common mode, so the CMFB loop is unchanged.
-XCdeg source_p source_n sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 208 fF, up from 180 to lift back the drawn output wiring
+XCdeg source_p source_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 165 fF, which centres the extracted OTA's flatness in its window over corners and crossings
 
 * tail gate filter
 * The tail gates sit behind an RC from IBIAS. On IBIAS directly, their Cgd fed the source

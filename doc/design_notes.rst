@@ -320,6 +320,16 @@ CMFB margin on the extraction
    and 54 degrees at tt, ss, ss_cold and ff drawn and extracted (sign-off sim of cmfb), with 80 fF
    giving only 44.6 degrees at ff. cm_rejection rose from 22.4 to 24.4 dB at ss_cold.
 
+Cascode and flatness at the crossings on the extraction
+   With the OTA extracted the crossings read -7.2 mV of cascode margin at ss with low passives,
+   where the output common mode sits 136 mV above VCMO, and +0.62 dB of flatness at ff, 1.62 V
+   and 125 C, against the row's +0.5 dB. XMcasc_bias at 1.3 um (from 1.1) splits that corner's
+   headroom between copy and cascode (28.6 and 26.9 mV), at the cost of 0.1 dB of OTA gain at tt
+   and 0.25 dB at ss. The source MIM at 9 um (about 165 fF, from 208 fF) lowers the lift at
+   450 MHz by 0.2 to 0.4 dB everywhere, which centres the corners and crossings in the window:
+   -0.66 dB at ff to +0.20 dB at ff, 1.62 V and 125 C (sign-off sim of ota_ac at the four corners
+   and the crossings' configuration at the three crossings).
+
 Headroom read from renamed devices
    The extracted OTA is flat and its devices are numbered, so ``@m.xota.xmtail_p...`` no longer
    exists. The headroom bench now places a sense copy of each device, of the same size, with its

@@ -125,7 +125,7 @@ Revision 2
      - moderate
      - Rw with its gate on VSS has its least resistance there, highest at ss_cold, so a tuning loop can only raise it.
      - Rw's gate comes from a PMOS diode on the same shift node instead of a loop, so its conductance tracks the CS device's gm at every corner.
-     - ota_ac at every corner prints rw_kohm, flat_db and peaking_db (rows ota_flat, ota_peaking), and at the three crossings of Corner crossings. No VTW loop exists, so the loops benches have none to kick.
+     - ota_ac at every corner prints flat_db and peaking_db (rows ota_flat, ota_peaking), and at the three crossings of Corner crossings. No VTW loop exists, so the loops benches have none to kick.
    * - R10
      - serious
      - A precharge started by ENA runs before the reference and VCMI exist, so 100 pF a side is not precharged.

@@ -415,11 +415,11 @@ set xp [row $yP 12.6 {
 
 # cascode bias devices in the gap beside the cascodes; the tracking replicas took their
 # place at the centre, next to the tracking cascode
-single XMcasc_bias -33.275 $yP fet pfet 1.1 0.8 1
+single XMcasc_bias -33.275 $yP fet pfet 1.3 0.8 1
 single XMcasc_off 33.275 $yP fet pfet 0.5 0.15 1
 
 # MIMs of the loads and the degeneration above the PMOS, a free lane in every gap
-single XCdeg 0 $yC2 mim 10.2 10.2
+single XCdeg 0 $yC2 mim 9 9
 set xm [row $yC2 5.68 {
     {XCbot 6.0 mim 9.65 9.65}
     {XCtop 6.0 mim 6.1 6.1}
