@@ -9,6 +9,7 @@ set out build/layout
 file mkdir $out
 cd $out
 
+cellname create kabenv_ota
 load kabenv_ota
 units internal
 snap internal

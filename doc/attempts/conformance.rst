@@ -31,9 +31,9 @@ The replica became half scale, built from the main cell's own devices, and takes
 both inputs. The servo compares full-size cascoded copies of the replica's dump and steering
 currents, and starts from VDD at enable (Replica's local VRB copy, Servo sense devices and Servo
 start at enable, in the design notes). The servo now regulates at every corner, OUT minus REF
-with no carrier is within 0.02 mV, and the sign-off run of the working copy of commit 197f355 with
-the OTA extracted read conformance 0.63, 0.71, 1.21 and 0.78 dB at tt, ss, ss_cold and ff, and
-1.62 dB in mismatch sample 4, with samples 4 and 10 over 1 dB. This is the cut in the cells.
+with no carrier is within 0.02 mV, and the sign-off run of .ci/run on a clean clone of commit
+f452552, with the OTA extracted, read conformance 0.63, 0.70, 1.22 and 0.78 dB at tt, ss, ss_cold
+and ff, and 1.16 dB in mismatch sample 9, with samples 9 and 10 over 1 dB. This is the cut in the cells.
 
 Cause and next step
 -------------------
@@ -43,4 +43,6 @@ At ss_cold the 20 mV point loses gain to the late steering that also sets the dr
 pair's own threshold spread still moves each main cell's idle point, so one half starts late and
 the other early. The next cut trims each main cell's dump to its own steering current, with the
 sense copies outside the signal path as in the replica, so that each half keeps a small overlap.
-Best figures: 1.21 dB at ss_cold, and 1.62 dB over the mismatch samples, both from attempt 3.
+Best figures, both of attempt 3's cut: 1.21 dB at ss_cold, in the sign-off run of the working copy
+of commit 197f355 with the OTA extracted, and 1.16 dB over the mismatch samples, in the sign-off
+run of commit f452552.

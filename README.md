@@ -63,7 +63,7 @@ project's machines with ngspice, Magic and the sky130A PDK under `$PDK_ROOT`. It
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list in `signoff/pending`, which CI prints. CI's wall time is recorded below.
 
-`.ci/run` took 2256 s on a clean clone of commit f5e8af4 on an 8-core machine, with the flat and
+`.ci/run` took 3729 s on a clean clone of commit f452552 on an 8-core machine, with the flat and
 conform benches under 10 mismatch samples and rectos under 40.
 
 ## Repository
