@@ -27,13 +27,13 @@ run was made of this cut alone; its dumps are in the cut of attempt 3.
 Attempt 3: half-scale replica on VRB, servo from full-size copies
 -----------------------------------------------------------------
 
-The replica became half scale, built from the main cell's own devices, and takes VRB itself on
-both inputs. The servo compares full-size cascoded copies of the replica's dump and steering
-currents, and starts from VDD at enable (Replica's local VRB copy, Servo sense devices and Servo
-start at enable, in the design notes). The servo now regulates at every corner, OUT minus REF
-with no carrier is within 0.02 mV, and the sign-off run of .ci/run on a clean clone of commit
-f452552, with the OTA extracted, read conformance 0.63, 0.70, 1.22 and 0.78 dB at tt, ss, ss_cold
-and ff, and 1.16 dB in mismatch sample 9, with samples 9 and 10 over 1 dB. This is the cut in the cells.
+The replica became half scale, built from the main cell's own devices, and takes VRB itself on both
+inputs. The servo compares full-size cascoded copies of the replica's dump and steering currents,
+and starts from VDD at enable (Replica's local VRB copy, Servo sense devices and Servo start at
+enable, in the design notes). The servo now regulates at every corner, OUT minus REF with no
+carrier is within 0.02 mV, and the sign-off run of .ci/run on a clean clone of commit f452552, with
+the OTA extracted, read conformance 0.63, 0.70, 1.22 and 0.78 dB at tt, ss, ss_cold and ff, and
+1.16 dB in mismatch sample 9, with samples 9 and 10 over 1 dB. This is the cut in the cells.
 
 Cause and next step
 -------------------

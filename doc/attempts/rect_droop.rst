@@ -1,12 +1,13 @@
 Rectifier droop attempts
 ========================
 
-The rect_ac bench drives the coupling network, rectifier and peak detector with 250 mV peak at
-10 and 450 MHz, and the project row holds the 450 MHz output within 1.3 dB of the 10 MHz one at
-every corner. The cut in the cells reads -0.21, -0.79, -7.87 and +0.23 dB at tt, ss, ss_cold and
-ff (sign-off run of .ci/run on a clean clone of commit f452552; rect_ac holds no OTA). The cut before attempt 5 read -0.40, -0.50, -5.15 and -0.03 dB (sign-off sim of rect_ac at
-each corner). The figures below come from scratch ngspice runs of
-the rect_ac deck with the kit's corner header, unless a sign-off run is named.
+The rect_ac bench drives the coupling network, rectifier and peak detector with 250 mV peak at 10
+and 450 MHz, and the project row holds the 450 MHz output within 1.3 dB of the 10 MHz one at every
+corner. The cut in the cells reads -0.21, -0.79, -7.87 and +0.23 dB at tt, ss, ss_cold and ff
+(sign-off run of .ci/run on a clean clone of commit f452552; rect_ac holds no OTA). The cut before
+attempt 5 read -0.40, -0.50, -5.15 and -0.03 dB (sign-off sim of rect_ac at each corner). The
+figures below come from scratch ngspice runs of the rect_ac deck with the kit's corner header,
+unless a sign-off run is named.
 
 Where the loss sits
 -------------------

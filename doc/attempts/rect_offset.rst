@@ -75,10 +75,10 @@ run was made of it. Best figure: -6.54 to +3.74 mV over 40 samples, from attempt
 Attempt 7: half-scale replica on VRB, servo from full-size copies
 -----------------------------------------------------------------
 
-The replica became half scale from the main cell's own devices and takes VRB itself, and the
-servo compares full-size cascoded copies of its dump and steering currents, so it regulates at
-every corner (loops_rect overshoot at most 2.8 %). The trim now follows the replica, not the
-corner, but the main pair's threshold spread is still untrimmed: the sign-off run of .ci/run on a
-clean clone of commit f452552, with the OTA extracted, read -7.26 to +5.89 mV over 40 samples. Best figure
-so far: -5.67 to +5.64 mV, in the sign-off run of commit f5e8af4.
+The replica became half scale from the main cell's own devices and takes VRB itself, and the servo
+compares full-size cascoded copies of its dump and steering currents, so it regulates at every
+corner (loops_rect overshoot at most 2.8 %). The trim now follows the replica, not the corner, but
+the main pair's threshold spread is still untrimmed: the sign-off run of .ci/run on a clean clone
+of commit f452552, with the OTA extracted, read -7.26 to +5.89 mV over 40 samples. Best figure so
+far: -5.67 to +5.64 mV, in the sign-off run of commit f5e8af4.
 

@@ -51,6 +51,6 @@ Result
 
 The cut that followed gave the replica VRB itself and built it at half scale from the main cell's
 own devices, with the servo comparing full-size copies of its currents. The row is met: the
-sign-off run of .ci/run on a clean clone of commit f452552, with the OTA extracted, read at most 0.015 mV
-of OUT minus REF with no carrier over the four corners.
+sign-off run of .ci/run on a clean clone of commit f452552, with the OTA extracted, read at most
+0.015 mV of OUT minus REF with no carrier over the four corners.
 
