@@ -13,6 +13,7 @@ chain: extraction
 	$(SIGNOFF) sim $(CONFIG) flat --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim $(CONFIG) conform --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 test:
 	tclsh tests/run.tcl
@@ -43,6 +44,24 @@ extraction: layout
 crossings: extraction
 	tclsh scripts/crossings.tcl
 
-# doc/results.md from the last sign-off run, e.g. make results RUN="signoff run on commit abc1234"
+# results table and key parameters from the last sign-off run, e.g. make results RUN="sign-off run of commit abc1234"
 results:
 	tclsh scripts/results.tcl build/signoff/kabenv "$(RUN)"
+
+# records of the real-number model in doc/model_records.rst, from the fitted parameters unless
+# PARAMS names another file (tests/cases/model_typical.params until the fit exists)
+PARAMS ?= build/signoff/kabenv.sim.model/spec/model/tt/kabenv.params
+.PHONY: model-transfer model-onoff model-records
+model-transfer:
+	tclsh model/records.tcl transfer $(PARAMS)
+
+model-onoff:
+	tclsh model/records.tcl onoff $(PARAMS)
+
+model-records: model-transfer model-onoff
+
+# figures for integrating the macro at the four corners, in doc/figures.rst, about 45 minutes on
+# 3 cores. It simulates the existing extraction and does not rebuild it.
+.PHONY: figures
+figures:
+	SIGNOFF=$(SIGNOFF) tclsh scripts/figures.tcl

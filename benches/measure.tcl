@@ -416,3 +416,174 @@ proc measure::recovery {times values band start} {
     }
     return [expr {$last - $start}]
 }
+
+# solution of a small dense linear system by Gaussian elimination with partial pivoting
+proc measure::solve {matrix vector} {
+    set size [llength $vector]
+    set matrix [lmap row $matrix {lmap value $row {expr {double($value)}}}]
+    set vector [lmap value $vector {expr {double($value)}}]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "singular system"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $column]
+            lset matrix $column [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $column]
+            lset vector $column [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set index $column} {$index < $size} {incr index} {
+                lset matrix $row $index [expr {[lindex $matrix $row $index] - $factor * [lindex $matrix $column $index]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set index [expr {$row + 1}]} {$index < $size} {incr index} {
+            set sum [expr {$sum - [lindex $matrix $row $index] * [lindex $solution $index]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
+# Amplitude of a tone at a known frequency, by a least-squares fit of an offset, a slope, the
+# tone and its second and third harmonics over a window of one period or more. The slope keeps
+# a slowly settling baseline out of the tone, and the harmonics keep a distorted response from
+# leaking into it through the slope.
+proc measure::tone {times values frequency start stop} {
+    if {($stop - $start) * $frequency < 0.999} {
+        error "a tone fit needs a window of one period or more"
+    }
+    lassign [slice $times $values $start $stop] windowtimes windowvalues
+    if {[llength $windowtimes] < 16} {
+        error "too few samples from $start to $stop for a tone fit"
+    }
+
+    # the slope is taken about the samples' own mean time, so it carries none of the offset
+    set middle [expr {[tcl::mathop::+ {*}$windowtimes] / [llength $windowtimes]}]
+    set span [expr {$stop - $start}]
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set normal [lrepeat 8 [lrepeat 8 0.0]]
+    set right [lrepeat 8 0.0]
+    foreach t $windowtimes v $windowvalues {
+        set phase [expr {$omega * $t}]
+        set basis [list 1.0 [expr {($t - $middle) / $span}] [expr {cos($phase)}] [expr {sin($phase)}] \
+            [expr {cos(2.0 * $phase)}] [expr {sin(2.0 * $phase)}] [expr {cos(3.0 * $phase)}] [expr {sin(3.0 * $phase)}]]
+        for {set row 0} {$row < 8} {incr row} {
+            set a [lindex $basis $row]
+            lset right $row [expr {[lindex $right $row] + $a * $v}]
+            for {set column $row} {$column < 8} {incr column} {
+                lset normal $row $column [expr {[lindex $normal $row $column] + $a * [lindex $basis $column]}]
+            }
+        }
+    }
+    for {set row 1} {$row < 8} {incr row} {
+        for {set column 0} {$column < $row} {incr column} {
+            lset normal $row $column [lindex $normal $column $row]
+        }
+    }
+    lassign [solve $normal $right] - - cosine sine
+    return [expr {hypot($cosine, $sine)}]
+}
+
+# moving average over span, for a waveform sampled at a fixed step
+proc measure::smooth {times values span} {
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}]
+    set width [expr {int(round($span / $step))}]
+    if {$width < 1 || $width >= [llength $values]} {
+        error "a moving average over $span needs more samples"
+    }
+    set smoothtimes {}; set smoothvalues {}
+    set sum 0.0
+    set index 0
+    foreach t $times v $values {
+        set sum [expr {$sum + $v}]
+        if {$index >= $width} {
+            set sum [expr {$sum - [lindex $values [expr {$index - $width}]]}]
+        }
+        if {$index >= $width - 1} {
+            lappend smoothtimes [expr {$t - 0.5 * ($width - 1) * $step}]
+            lappend smoothvalues [expr {$sum / $width}]
+        }
+        incr index
+    }
+    return [list $smoothtimes $smoothvalues]
+}
+
+# Modulation depth of an envelope: half its peak to peak over its mean, from start to stop,
+# after a moving average over one carrier period removes the carrier ripple
+proc measure::depth {times values period start stop} {
+    lassign [smooth $times $values $period] smoothtimes smoothvalues
+    lassign [window $smoothtimes $smoothvalues $start $stop] mean swing
+    if {$mean <= 0} {
+        error "the envelope's mean is not above zero"
+    }
+    return [expr {0.5 * $swing / $mean}]
+}
+
+# First frequency at which a level in dB falls to drop or below, by interpolation in log f
+# and dB from the run before it. Where no run falls that far, the highest frequency is
+# returned, and the caller reports it as a lower bound.
+proc measure::falls {frequencies levels drop} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $levels]} {
+        error "a roll-off needs two or more frequencies, each with a level"
+    }
+    if {[lindex $levels 0] <= $drop} {
+        error "the level is already $drop dB or lower at the lowest frequency"
+    }
+    set previousf {}; set previouslevel {}
+    foreach f $frequencies level $levels {
+        if {$previousf ne "" && $f <= $previousf} {
+            error "frequencies must rise"
+        }
+        if {$level <= $drop} {
+            set share [expr {($drop - $previouslevel) / ($level - $previouslevel)}]
+            return [expr {pow(10.0, log10($previousf) + $share * (log10($f) - log10($previousf)))}]
+        }
+        set previousf $f; set previouslevel $level
+    }
+    return $previousf
+}
+
+# The contiguous levels around start whose output stays within band_db of the reference,
+# returned as the lowest and highest. Levels are whole steps of a scan. Each end must be a
+# rail (floor or ceiling) or have an out-of-band level beside it, so a scan that stopped
+# early fails.
+proc measure::inband {levels outputs reference band_db start floor ceiling} {
+    if {$reference <= 0} {
+        error "the reference output is not above zero"
+    }
+    set inside [dict create]
+    foreach level $levels output $outputs {
+        dict set inside $level [expr {$output > 0 && abs(20.0 * log10($output / $reference)) <= $band_db}]
+    }
+    if {![dict exists $inside $start] || ![dict get $inside $start]} {
+        error "the output at the start level $start is not within $band_db dB of the reference"
+    }
+    set bounds {}
+    foreach {direction rail} [list -1 $floor 1 $ceiling] {
+        set level $start
+        while {$level != $rail && [dict exists $inside [expr {$level + $direction}]] \
+                && [dict get $inside [expr {$level + $direction}]]} {
+            incr level $direction
+        }
+        if {$level != $rail && ![dict exists $inside [expr {$level + $direction}]]} {
+            error "the scan stops at level $level, inside the band and short of the rail"
+        }
+        lappend bounds $level
+    }
+    return $bounds
+}

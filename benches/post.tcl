@@ -1,6 +1,4 @@
-# Post-processing of one kabenv bench run: tclsh benches/post.tcl BENCH [FOLDER]
-# Reads run.log and the tables that the deck wrote in FOLDER (default $SIGNOFF_DIR)
-# and prints each figure as name = number.
+# Figures of one bench run, from its log and tables
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -282,6 +280,119 @@ proc post::loops {folder figures} {
     }
     if {[dict size $result] == 0 && ![dict exists $figures loops_kicked]} {
         error "no Tian probe tables and no kicked loops in the run"
+    }
+    return $result
+}
+
+# Supply rejection in dB at each tone: the tone on VDD over the tone in OUT minus REF. The
+# no-input figures come from the AC run. A no-input transient at 1 MHz, fitted like the
+# carrier runs, must agree with it within 0.5 dB.
+proc post::psrr {folder figures} {
+    set result [dict create]
+    set quiet Inf
+    foreach tag {100k 300k 1m 3m 10m} {
+        lassign [measure::need $figures quiet$tag] transfer
+        set rejection [measure::db [expr {1.0 / $transfer}]]
+        dict set result quiet${tag}_db $rejection
+        set quiet [expr {min($quiet, $rejection)}]
+    }
+    dict set result quiet_db $quiet
+
+    set carrier Inf
+    foreach {tag frequency stop tone} {quiet1m 1e6 2e-6 0.001 carrier300k 0.3e6 4.3333333e-6 0.01
+            carrier1m 1e6 2e-6 0.01 carrier3m 3e6 2e-6 0.01 carrier10m 10e6 2e-6 0.01} {
+        lassign [table $folder psrr_$tag.txt] times values - supply
+        if {$supply eq ""} {
+            error "psrr_$tag.txt has no supply column"
+        }
+        if {[lindex $times end] < $stop * 0.999} {
+            error "the $tag run ends at [lindex $times end] s, short of $stop"
+        }
+        set applied [measure::tone $times $supply $frequency 1e-6 $stop]
+        if {abs($applied - $tone) > 0.03 * $tone} {
+            error "the $tag supply tone is $applied V, not $tone"
+        }
+
+        # Both columns are averaged over one carrier period before the ratio is fitted, because
+        # the fit's slope would otherwise pick up a little of the carrier ripple. The average
+        # scales both tones alike.
+        set supplytone [measure::tone {*}[measure::smooth $times $supply 10e-9] $frequency 1e-6 $stop]
+        set outputtone [measure::tone {*}[measure::smooth $times $values 10e-9] $frequency 1e-6 $stop]
+        set rejection [measure::db [expr {$supplytone / $outputtone}]]
+        if {$tag eq "quiet1m"} {
+            set check [expr {$rejection - [dict get $result quiet1m_db]}]
+            if {abs($check) > 0.5} {
+                error "the 1 MHz transient without input reads $rejection dB, the AC run [dict get $result quiet1m_db] dB"
+            }
+            dict set result check1m_db $check
+            continue
+        }
+        dict set result ${tag}_db $rejection
+        set carrier [expr {min($carrier, $rejection)}]
+    }
+    dict set result carrier_db $carrier
+    return $result
+}
+
+# Common-mode range: the lowest and highest level, in 50 mV steps, at which the output with the
+# DC-coupled source stays within 1 dB of the floating-source output. Levels are named in mV.
+proc post::cmrange {folder figures} {
+    lassign [measure::need $figures float_mean start_level top_level source_pp] reference start top source
+    if {abs($source - 0.2) > 0.006} {
+        error "the source is $source V peak to peak, not 0.2"
+    }
+    set start [expr {int(round($start / 50.0))}]
+    set top [expr {int(round($top / 50.0))}]
+    set steps {}; set outputs {}
+    for {set step 0} {$step <= $top} {incr step} {
+        set level [expr {50 * $step}]
+        if {![dict exists $figures out_$level]} {
+            continue
+        }
+        lassign [measure::need $figures out_$level end_$level] output finish
+        if {$finish < 0.6e-6 * 0.999} {
+            error "the run at $level mV ends at $finish s"
+        }
+        lappend steps $step
+        lappend outputs $output
+    }
+    lassign [measure::inband $steps $outputs $reference 1.0 $start 0 $top] low high
+    return [dict create cm_low_v [expr {0.05 * $low}] cm_high_v [expr {0.05 * $high}]]
+}
+
+# Envelope bandwidth: recovered depth of OUT minus REF over the source's own depth, taken the
+# same way from the source's magnitude, at each modulation frequency, and the -3 dB point. The
+# source must read a 100 mV carrier and 50 % depth.
+proc post::envbw {folder figures} {
+    set result [dict create]
+    set frequencies {}; set levels {}
+    foreach {tag frequency} {100k 0.1 300k 0.3 500k 0.5 1m 1 3m 3 10m 10} {
+        lassign [table $folder envbw_$tag.txt] times values - source
+        if {$source eq ""} {
+            error "envbw_$tag.txt has no source column"
+        }
+        set stop [lindex $times end]
+        set periods [expr {($stop - 1e-6) * $frequency * 1e6}]
+        if {$periods < 0.99 || abs($periods - round($periods)) > 0.01 || $stop - 1e-6 < 0.499e-6} {
+            error "the $tag run's window from 1 us to $stop s is not whole modulation periods of 0.5 us or more"
+        }
+        set carrier [measure::tone $times $source 100e6 1e-6 $stop]
+        if {abs($carrier - 0.1) > 0.003} {
+            error "the $tag carrier is $carrier V, not 0.1"
+        }
+        set applied [measure::depth $times [lmap v $source {expr {abs($v)}}] 10e-9 1e-6 $stop]
+        if {abs($applied - 0.5) > 0.015} {
+            error "the $tag source's depth reads $applied, not 0.5"
+        }
+        set recovered [measure::depth $times $values 10e-9 1e-6 $stop]
+        dict set result depth${tag}_pct [expr {100.0 * $recovered}]
+        lappend frequencies $frequency
+        lappend levels [measure::db [expr {$recovered / $applied}]]
+    }
+    dict set result depth_low_db [lindex $levels 0]
+    dict set result f3db_mhz [measure::falls $frequencies $levels -3.0]
+    if {[lindex $levels end] > -3.0} {
+        puts "note: no run fell 3 dB, f3db_mhz is a lower bound"
     }
     return $result
 }

@@ -395,3 +395,104 @@ Precharge kick inside the buffer's start-up
    its start level, and the run read 22 % overshoot for a "10 mV" kick that measured 31 mV. A
    first run now finds the end of PRE, and the kick lands 130 ns before it at every corner. The
    overshoot is then 2.5 % at ss with a 9.5 mV kick (sign-off sim of loops_pre at each corner).
+
+Model
+-----
+
+Rectifier curve under its own arms
+   The first parameter fit took the rectifier as gm (sqrt(d^2 + vb^2) - vb), with gm from the arms
+   of its DC sweep. The arms bend down (0.92 mA/V near 30 mV, 0.49 mA/V near 390 mV at tt), so
+   the curve at the vertex lay under the crossing of lines fitted out to the carrier's level, and
+   the fit stopped. The curve now carries a compression, gm e / (1 + e/vc) with e the rounded
+   magnitude, and vb is chosen for the least current-weighted relative error up to 1.2 times the
+   carrier's level: about 1 % at 200 and 300 mV and 4 % at 20 mV (model bench at tt).
+
+OTA pole pair alone
+   A gain, a zero and one pole pair fitted from 10 MHz to 1.5 GHz put the OTA 0.8 dB high at
+   450 MHz, since the measured response is flat to 450 MHz and falls like third order past it. A
+   real pole beside the pair brings the fit within 0.2 dB to 1 GHz and 0.01 dB at 450 MHz.
+
+Transresistance at the wrong node
+   The peak detector's input impedance sits near 2.2 kOhm from 10 to 400 MHz at tt, but the store
+   rises only 0.85 of the gate's step, because the follower's body is on VSS. The model's pkd_r is
+   therefore taken from the gate step to the store (1.65 kOhm at tt), and the follower's law works
+   on store volts.
+
+Block benches read before they settled
+   Near its idle point the follower charges the store with the time constant C V / I, about 100 ns
+   at tt, and the first peak detector bench was read at 0.35 to 0.4 us. It sat 4.6 % under the
+   chain at tt, which is read at 1.4 to 1.5 us. The benches now run as long as the chain and are
+   read over the same window.
+
+ngspice outside sign-off
+   A chain deck from the model bench, run by hand in a scratch folder, gave 260 mV where the same
+   deck under sign-off gave 247 mV. Sign-off starts ngspice with the kit's compatibility mode
+   (ngbehavior=hsa, which also applies the kit's scale option), and a bare run has neither. Scratch
+   runs now point SPICE_USERINIT_DIR at a start-up file with the same lines.
+
+Rectifier that loses its mean at ss_cold
+   At ss_cold and 450 MHz the rectified current's mean is 33 uA over its idle value, half of what
+   its DC curve gives at the same 216 mV, and its peak is 60 uA. A lag after the curve keeps the
+   mean, so no lag could reach that peak and the fit stopped. The rectifier now has an input pole
+   ahead of its curve as well, whose band is set by the mean (220 MHz at ss_cold, far above the
+   carrier at tt) and the lag by the peak. Both come from the rectifier and peak detector bench.
+
+Soft limit at the OTA's output
+   At ss_cold the OTA's small-signal gain at 450 MHz is 2.95, but 100 mV gives 234 mV, not
+   295 mV, and the output stays a sine. A tanh at the OTA's output, fitted to that peak, flattened
+   the sine, and since the follower at ss_cold detects nearly the mean, the model came out 7.5 %
+   over the chain. The limit is now the input pair's, ahead of the poles, which filter its
+   harmonics, and it is fitted to the fundamental.
+
+Slow follower at ss_cold
+   The store level that the rectifier and peak detector bench reads at ss_cold (68 mV) is close to
+   the gate's mean, so the follower's fitted slope voltage is 127 mV against 32 mV at tt. Its store
+   then settles with vt C / I near 400 ns and is not settled by 1.4 us. The slope voltage is
+   therefore fitted to the level that the cycle-averaged follower reaches at the window's middle
+   less the output filter's delay, rather than to its settled level, which had put the model
+   16.6 % under the chain.
+
+Integration figures
+-------------------
+
+These entries are figures of doc/figures.rst that a design integrating the macro has to plan
+around. The corner figures come from ``make figures`` on commit 025efbc with local changes, and
+none of the three has a fix yet.
+
+Supply rejection with a carrier
+   With 100 mV at 100 MHz at the input, a 10 mV tone on VDD gives 12.5 dB of rejection at tt,
+   13.6 dB at ss, 12.3 dB at ff and 7.8 dB at ss_cold, each the worst of 0.3 to 10 MHz. With no
+   input the small-signal figure is 23.5, 22.2, 16.5 and 47.3 dB. The worst tones lie between 0.3
+   and 3 MHz, around the coupling network's 1.41 MHz corner, and every case is back to 29 dB or
+   more at 10 MHz. The OTA's output common mode moves with VCMO, which is half the supply (0.26 V/V
+   of the supply at tt). Below the corner VRB holds the rectifier's inputs, and above it the
+   coupling capacitors pass that common mode on. In a scratch AC run at tt the rectifier inputs'
+   common mode moved 0.06 V/V of the supply at 100 kHz and 0.18 V/V at 1 MHz, and OUT moved
+   0.28 V/V against REF's 0.22 V/V, since REF's replica sees no coupled input. A carrier makes OUT
+   more sensitive to that common mode: in a scratch transient at tt with the 1 MHz tone, OUT moved
+   4.2 mV and REF 2.1 mV. At ss_cold the rejection is already 8.6 dB at 0.3 MHz, below the corner,
+   which suggests that there the conversion gain itself follows the supply, as that corner's open
+   gain and flatness rows would lead us to expect. Until that path is closed, VDD should be
+   filtered from about 0.3 to 3 MHz.
+
+Input common-mode range with a DC-coupled source
+   The input pins are specified for a floating or AC-coupled source. With a DC-coupled one, the
+   output stays within 1 dB of the floating-source output only from 1.00 to 1.15 V at tt, 1.05 to
+   1.25 V at ss, 0.85 to 1.10 V at ss_cold and 0.95 to 1.05 V at ff, so 1.05 V is the one level
+   that holds at every corner. VCMI sits at 1.08, 1.16, 1.04 and 1.03 V there. The OTA's swing
+   follows the input common mode: a scratch run at tt read 0.71, 0.59 and 0.51 V peak to peak
+   across its outputs at 0.95, 1.1 and 1.2 V. The source also pulls VCMI through the 20 kOhm input
+   resistors (1.01 to 1.14 V over that span), and at 0.95 V the pair's sources sit 93 mV above VSS,
+   so the tails are in triode. We have not yet split the gain change between the pair, its tails
+   and the degeneration, whose gate is VCMI.
+
+Envelope bandwidth
+   With 100 mV at 100 MHz and 50 % AM, the recovered depth falls 3 dB at 0.75 MHz at tt, 0.55 MHz
+   at ss, 0.68 MHz at ss_cold and 1.21 MHz at ff. At 100 kHz it reads 46 to 49 %. The falling half
+   of the envelope is slew limited, because the store discharges at the constant current that holds
+   the ripple at a 10 MHz carrier. The step bench's fall of 0.68 us at tt in the sign-off run of
+   commit f452552, over at most 0.29 V of 10 to 90 % swing, puts that slew at about 0.4 V/us or
+   less, while a 50 % envelope on the 0.25 V output falls at up to 2 pi fm times 0.125 V, which is
+   0.4 V/us at 0.5 MHz. The corners follow the fall times of that run (0.86 us at ss, 0.43 us at
+   ff). A shallower modulation or a smaller carrier falls more slowly, so it is followed to a
+   higher modulation frequency.

@@ -1,5 +1,4 @@
-# Runs each block's shortest bench once at the corner crossings that CI does not run, and
-# writes doc/crossings.rst: tclsh scripts/crossings.tcl
+# Corner crossings that CI does not run
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root

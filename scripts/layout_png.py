@@ -1,5 +1,4 @@
-# Picture of the OTA layout for the docs: doc/kabenv_ota_layout.png from build/layout/kabenv_ota.gds
-# Run with the Python that has the klayout module: $PYTHON_EXE scripts/layout_png.py
+# Picture of the OTA layout for the docs, with the Python that has the klayout module
 import os
 import sys
 

@@ -1,6 +1,4 @@
-# Datasheet plots from a finished sign-off run: tclsh scripts/plots.tcl [RUN_FOLDER [RUN_NAME]]
-# RUN_NAME, for example "sign-off run of commit abc1234", goes into each caption.
-# Writes doc/transfer.png and doc/carrier.png with gnuplot; the PNGs are committed.
+# Datasheet plots, with gnuplot, from a finished sign-off run's spec folder
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
@@ -14,7 +12,7 @@ proc figures {run bench} {
 # one PNG: the output file, its title and axis labels, extra set lines and the plot line
 proc plot {output title xlabel ylabel settings line} {
     set handle [open "|gnuplot" w]
-    puts $handle "set terminal pngcairo size 640,420 font ',10'"
+    puts $handle "set terminal pngcairo size 680,420 font ',9'"
     puts $handle "set output '$output'"
     puts $handle "set grid"
     puts $handle "set title '$title'"
@@ -56,3 +54,33 @@ close $data
 plot [file join $root doc carrier.png] "Carrier response at 100 mV, tt, OTA extracted$name" \
     "carrier frequency (MHz)" "output against 10 MHz (dB)" "set logscale x\nset yrange \[-40:3\]" \
     "plot '[file join $work carrier.dat]' using 1:2 with linespoints pointtype 7 title 'bw bench', -3 with lines dashtype 2 title '-3 dB'"
+
+# a waveform table's first two columns, time in us and value in mV, thinned to every nth row
+proc waveform {source target every} {
+    lassign [measure::read_table $source] times values
+    set data [open $target w]
+    set index 0
+    foreach t $times v $values {
+        if {$index % $every == 0} {
+            puts $data "[expr {1e6 * $t}] [expr {1000.0 * $v}]"
+        }
+        incr index
+    }
+    close $data
+}
+
+# step response, 160 to 16 mV and back at 100 MHz
+waveform [file join $run step tt step_160.txt] [file join $work step.dat] 10
+plot [file join $root doc step.png] "Step 160 to 16 mV and back, 100 MHz, tt, OTA extracted$name" \
+    "time (us)" "OUT minus REF (mV)" "" \
+    "plot '[file join $work step.dat]' using 1:2 with lines title 'step bench'"
+
+# enable from power-down with the carrier present, floating source and 100 pF a side
+set lines {}
+foreach {table title} {enable_100.txt "floating source" enable_ac100.txt "100 pF a side, discharged"} {
+    set target [file join $work [file rootname $table].dat]
+    waveform [file join $run enable tt $table] $target 5
+    lappend lines "'$target' using 1:2 with lines title '$title'"
+}
+plot [file join $root doc enable.png] "Enable at 0.2 us, 100 mV at 100 MHz, tt, OTA extracted$name" \
+    "time (us)" "OUT minus REF (mV)" "" "plot [join $lines {, }]"

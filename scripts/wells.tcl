@@ -1,7 +1,4 @@
-# Adds the OTA's well junctions, which Magic does not extract, to its extracted netlist.
-#   tclsh scripts/wells.tcl [IN] [OUT]
-# IN is the C-only extraction that `signoff extract signoff/kabenv_ota.toml` writes; OUT is
-# the netlist that the sign-off simulates (the extracted key of both configurations).
+# Well junctions of the OTA, which Magic does not extract, added to its extracted netlist
 
 set in  [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/extracted/kabenv_ota.spice"}]
 set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build/extracted/kabenv_ota_wells.spice"}]

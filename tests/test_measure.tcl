@@ -1,38 +1,10 @@
-# Known-answer tests of the bench measurement code: tclsh tests/test_measure.tcl
+# Known-answer tests of the bench measurement code
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
 source [file join $root benches post.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name script expected {tolerance 0}} {
-    global passed failed
-    if {[catch {uplevel 1 $script} value]} {
-        puts "FAIL $name: error: $value"
-        incr failed
-        return
-    }
-    if {$tolerance == 0 ? $value ne $expected : abs($value - $expected) > $tolerance} {
-        puts "FAIL $name: got $value, expected $expected"
-        incr failed
-    } else {
-        puts "ok   $name"
-        incr passed
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        puts "ok   $name"
-        incr passed
-    } else {
-        puts "FAIL $name: expected an error like '$pattern', got '$message'"
-        incr failed
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc scratch {} {
     set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] kabenv_test_[pid]_[clock clicks]]
@@ -389,6 +361,128 @@ fails "modes without a carrier in the first window fails" {post::modes [modes_ca
 set folder [modes_case {100e-9 100e-9 100e-9} {0.2 0.2 0.2}]
 table $folder modes.txt {0 1e-6 2e-6} {0.1 0.1 0.1}
 fails "modes without a source column fails" {post::modes $folder $mode_figures} "*no source column*"
+
+# linear systems, and tone fits over a settling baseline
+check "solve a 2 by 2 system" {measure::solve {{0 2} {4 1}} {4 9}} {1.75 2.0}
+fails "singular system fails" {measure::solve {{1 2} {2 4}} {1 2}} "singular*"
+proc tone_case {amplitude phase} {
+    set times {}; set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend times $t
+        lappend values [expr {0.25 + 2e3 * $t + $amplitude * sin(6.283185307e6 * $t + $phase)}]
+    }
+    return [list $times $values]
+}
+lassign [tone_case 2e-3 0] times values
+check "tone of 2 mV" {measure::tone $times $values 1e6 1e-6 2e-6} 2e-3 2e-6
+lassign [tone_case 3e-3 1.5707963] times values
+check "tone in cosine phase" {measure::tone $times $values 1e6 1e-6 2e-6} 3e-3 2e-6
+set distorted [lmap t $times v $values {expr {$v + 1e-3 * cos(1.2566370614e7 * $t) + 5e-4 * sin(1.8849555922e7 * $t)}}]
+check "tone with harmonics" {measure::tone $times $distorted 1e6 1e-6 2e-6} 3e-3 2e-6
+check "tone at another frequency is absent" {measure::tone $times $values 3e6 1e-6 2e-6} 0.0 1e-5
+fails "tone over part of a period fails" {measure::tone $times $values 1e6 1.5e-6 2e-6} "*one period or more"
+fails "tone with no samples fails" {measure::tone $times $values 1e6 3e-6 4e-6} "no samples*"
+
+# modulation depth through a one-period moving average, and the roll-off point
+set times {}; set half {}; set quarter {}
+for {set index 0} {$index <= 3000} {incr index} {
+    set t [expr {$index * 1e-9}]
+    lappend times $t
+    set ripple [expr {0.004 * sin(1.2566370614e9 * $t) + 0.002 * cos(6.283185307e8 * $t)}]
+    lappend half [expr {0.25 * (1 + 0.5 * sin(6.283185307e6 * $t)) + $ripple}]
+    lappend quarter [expr {0.25 * (1 + 0.25 * sin(6.283185307e6 * $t)) + $ripple}]
+}
+check "moving average removes the carrier" {lindex [measure::window {*}[measure::smooth $times [lmap t $times {expr {0.1 + sin(6.283185307e8 * $t)}}] 10e-9] 0 1e-6] 1} 0.0 1e-9
+check "depth of 50 %" {measure::depth $times $half 10e-9 1e-6 3e-6} 0.5 2e-3
+check "depth of 25 %" {measure::depth $times $quarter 10e-9 1e-6 3e-6} 0.25 1e-3
+fails "depth of an envelope below zero fails" {measure::depth $times [lmap v $half {expr {-$v}}] 10e-9 1e-6 3e-6} "*not above zero"
+check "falls between runs" {measure::falls {0.1 0.5 1 3} {0 -1 -5 -10} -3.0} [expr {sqrt(0.5)}] 1e-9
+check "falls on a run" {measure::falls {0.1 0.3 1} {-0.5 -3 -8} -3.0} 0.3 1e-9
+check "falls nowhere gives the last frequency" {measure::falls {0.1 1 10} {0 -1 -2} -3.0} 10
+fails "falls below the lowest frequency fails" {measure::falls {0.1 1} {-4 -6} -3.0} "*lowest frequency"
+fails "falls with unsorted frequencies fails" {measure::falls {1 0.1 3} {0 -1 -5} -3.0} "*must rise"
+
+# in-band range of levels about a start level, with rails at 0 and 18
+set levels {6 7 8 9 10 11 12 13 14}
+set outputs {0.05 0.18 0.24 0.25 0.26 0.25 0.24 0.22 0.20}
+check "in-band range" {measure::inband $levels $outputs 0.25 1.0 11 0 18} {8 12}
+check "in-band range from another start" {measure::inband $levels $outputs 0.25 1.0 9 0 18} {8 12}
+check "in-band range up to a rail" {measure::inband {0 1 2} {0.25 0.25 0.1} 0.25 1.0 1 0 18} {0 1}
+fails "in-band with the start outside fails" {measure::inband $levels $outputs 0.25 1.0 6 0 18} "*start level 6*"
+fails "in-band scan stopped early fails" {measure::inband {9 10 11} {0.25 0.25 0.25} 0.25 1.0 10 0 18} "*short of the rail"
+
+# supply rejection: tones of 10 mV on VDD (1 mV for the no-input check) against known tones in
+# OUT minus REF, on a settling baseline with carrier ripple
+proc psrr_case {signals {supply 0.01} {quiet 3.16228e-5}} {
+    set folder [scratch]
+    foreach {tag frequency stop} {quiet1m 1e6 2e-6 carrier300k 0.3e6 4.3333333e-6 carrier1m 1e6 2e-6
+            carrier3m 3e6 2e-6 carrier10m 10e6 2e-6} signal [concat $quiet $signals] {
+        set amplitude [expr {$tag eq "quiet1m" ? 0.1 * $supply : $supply}]
+        set times {}; set values {}; set sources {}
+        for {set index 0} {$index * 1e-9 <= $stop + 1e-12} {incr index} {
+            set t [expr {$index * 1e-9}]
+            lappend times $t
+            lappend values [expr {0.25 + 1e3 * $t + $signal * sin(6.283185307 * $frequency * $t + 0.3) + 0.002 * abs(sin(6.283185307e8 * $t))}]
+            lappend sources [expr {1.8 + $amplitude * sin(6.283185307 * $frequency * $t)}]
+        }
+        onoff_table $folder psrr_$tag.txt $times $values $sources
+    }
+    return $folder
+}
+set quiet_figures [dict create quiet100k 0.01 quiet300k 0.03 quiet1m 0.0316228 quiet3m 0.02 quiet10m 0.005]
+set folder [psrr_case {0.001 0.0025 0.002 0.0005}]
+check "psrr worst with no input" {dict get [post::psrr $folder $quiet_figures] quiet_db} 30.0 1e-4
+check "psrr at 100 kHz with no input" {dict get [post::psrr $folder $quiet_figures] quiet100k_db} 40.0 1e-6
+check "psrr worst with a carrier at 1 MHz" {dict get [post::psrr $folder $quiet_figures] carrier_db} 12.0412 1e-3
+check "psrr with a carrier at 10 MHz" {dict get [post::psrr $folder $quiet_figures] carrier10m_db} 26.0206 1e-3
+set folder [psrr_case {0.0025 0.001 0.002 0.0005}]
+check "psrr worst with a carrier at 300 kHz" {dict get [post::psrr $folder $quiet_figures] carrier_db} 12.0412 1e-3
+fails "psrr with a halved supply tone fails" {post::psrr [psrr_case {0.001 0.0025 0.002 0.0005} 0.005] $quiet_figures} "*supply tone*"
+fails "psrr with a transient off the AC result fails" {post::psrr [psrr_case {0.001 0.0025 0.002 0.0005} 0.01 4e-5] $quiet_figures} "*AC run*"
+fails "psrr without an AC figure fails" {post::psrr $folder [dict remove $quiet_figures quiet3m]} "figure quiet3m is missing"
+file delete [file join $folder psrr_carrier3m.txt]
+fails "psrr without a table fails" {post::psrr $folder $quiet_figures} "no table*"
+
+# common-mode range from the scan's figures
+set range_figures [dict create float_mean 0.25 start_level 550 top_level 900 source_pp 0.2]
+foreach level $levels output $outputs {
+    dict set range_figures out_[expr {50 * $level}] $output
+    dict set range_figures end_[expr {50 * $level}] 0.6e-6
+}
+check "cm range low end" {dict get [post::cmrange . $range_figures] cm_low_v} 0.4 1e-9
+check "cm range high end" {dict get [post::cmrange . $range_figures] cm_high_v} 0.6 1e-9
+fails "cm range with a halved source fails" {post::cmrange . [dict replace $range_figures source_pp 0.1]} "*not 0.2"
+fails "cm range with an aborted run fails" {post::cmrange . [dict replace $range_figures end_650 0.2e-6]} "*ends at*"
+fails "cm range without its reference fails" {post::cmrange . [dict remove $range_figures float_mean]} "figure float_mean is missing"
+
+# envelope bandwidth: recovered depths that fall 0, 0.5, 1, 5, 10 and 20 dB, so the -3 dB
+# point lies halfway between 0.5 and 1 MHz in log f
+proc envbw_case {drops {carrier 0.1} {depth 0.5}} {
+    set folder [scratch]
+    foreach {tag frequency stop} {100k 0.1e6 11e-6 300k 0.3e6 4.3333333e-6 500k 0.5e6 3e-6 1m 1e6 2e-6
+            3m 3e6 2e-6 10m 10e6 1.5e-6} drop $drops {
+        set recovered [expr {0.5 * pow(10.0, -$drop / 20.0)}]
+        set times {}; set values {}; set sources {}
+        for {set index 0} {$index * 1e-9 <= $stop + 1e-12} {incr index} {
+            set t [expr {$index * 1e-9}]
+            set modulation [expr {sin(6.283185307 * $frequency * $t)}]
+            lappend times $t
+            lappend values [expr {0.25 * (1 + $recovered * $modulation) + 0.004 * sin(1.2566370614e9 * $t)}]
+            lappend sources [expr {$carrier * (1 + $depth * $modulation) * sin(6.283185307e8 * $t)}]
+        }
+        onoff_table $folder envbw_$tag.txt $times $values $sources
+    }
+    return $folder
+}
+set folder [envbw_case {0 0.5 1 5 10 20}]
+check "envelope bandwidth" {dict get [post::envbw $folder {}] f3db_mhz} [expr {sqrt(0.5)}] 2e-3
+check "envelope depth at 1 MHz" {dict get [post::envbw $folder {}] depth1m_pct} [expr {50 * pow(10, -0.25)}] 0.05
+check "envelope depth at 100 kHz in dB" {dict get [post::envbw $folder {}] depth_low_db} 0.0 0.02
+fails "envelope with a halved carrier fails" {post::envbw [envbw_case {0 0.5 1 5 10 20} 0.05] {}} "*carrier is*"
+fails "envelope with 25 % source depth fails" {post::envbw [envbw_case {0 0.5 1 5 10 20} 0.1 0.25] {}} "*depth reads*"
+file delete [file join $folder envbw_3m.txt]
+fails "envelope without a table fails" {post::envbw $folder {}} "no table*"
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
