@@ -111,10 +111,9 @@ corner, because supply ripple reaches the rectifier inputs as common mode throug
 capacitors and OUT follows it while REF does not. VDD should be filtered in that band. With a
 DC-coupled source the output stays within 1 dB only over 0.1 to 0.25 V of input common mode, and
 1.05 V is the one level that holds at every corner, because the OTA's gain follows the input
-common mode. A floating or AC-coupled source is therefore the normal use. The
-envelope bandwidth at 50 % AM is 0.55 to 1.2 MHz, since the store discharges at a fixed slew, so
-fast fades of a large carrier are followed late. The design notes give the measurements behind
-each.
+common mode. A floating or AC-coupled source is therefore the normal use. The envelope bandwidth
+at 50 % AM is 0.55 to 1.2 MHz, since the store discharges at a fixed slew, so fast fades of a
+large carrier are followed late. The design notes give the measurements behind each.
 
 Curves
 ------
@@ -147,8 +146,9 @@ Reading OUT against REF
 -----------------------
 
 A comparator threshold or ADC code should be referred to REF, never to VSS. REF tracks OUT's
-idle level within 2 mV at every corner (zero_level). Both pins are high impedance behind a 6.5 kOhm filter, so a sampling input must settle its
-charge against 2 pF per pin, and a DC load below 10 MOhm pulls the level down. Both pins are at
+idle level within 2 mV at every corner (zero_level). Both pins are high impedance behind a
+6.5 kOhm filter, so a sampling input must settle its charge against 2 pF per pin, and a DC load
+below 10 MOhm pulls the level down. Both pins are at
 VSS in standby and power-down, so a comparator across them reads no envelope there.
 
 The detector holds the peak, and the store is discharged by a constant current, so a falling
@@ -160,7 +160,7 @@ Input coupling
 
 The input can be floating, transformer-coupled or capacitor-coupled. With coupling capacitors,
 the largest allowed is 100 pF a side, the value for which the precharge and enable rows hold.
-Larger capacitors lengthen the input's settling after enable past the 2 us of the specification.
+The precharge buffer is sized for 100 pF, and larger capacitors have not been simulated.
 When DC-coupled, the source's common mode must stay within the input common-mode range of the
 integration figures, since the 20 kOhm bias resistors then pull against the source.
 

@@ -1,4 +1,4 @@
-// Flat bench stimulus on the model, printing the mean of OUT - REF
+// Testbench with the flat bench's stimulus, printing the mean of OUT - REF
 
 `timescale 1ps/1fs
 

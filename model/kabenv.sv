@@ -364,7 +364,7 @@ module kabenv #(
         was_active = 1'b1;
         hold = 0;
 
-        // Yield once so that time-0 initial blocks have set the pins and benches are waiting on
+        // Yield once so that time-0 initial blocks have set the pins and testbenches are waiting on
         // stepped before the first step.
         #0;
 

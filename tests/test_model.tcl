@@ -192,10 +192,10 @@ check "REF after PD low then EN" {figure $modes ref_b} 0.5 1e-4
 check "EN unknown gives 0" {figure $modes off_x} 0.0
 check "wake from EN unknown" {figure $modes wake_c} 0.2e-6 2e-9
 
-# the flat bench prints one line, in mV, equal to the same window of the modes run
+# the flat testbench prints one line, in mV, equal to the same window of the modes run
 set output [simulate flat.vvp $params +amp=0.1 +freq=100e6 +from=0.3e-6 +stop=0.4e-6 +step=5e-12]
-check "flat bench prints one line" {llength [split [string trim $output] \n]} 1
-check "flat bench figure" {
+check "flat testbench prints one line" {llength [split [string trim $output] \n]} 1
+check "flat testbench figure" {
     if {![regexp {^model_out_mv = (\S+)$} [string trim $output] -> value] || ![string is double -strict $value]} {
         error "unexpected output: $output"
     }
