@@ -3,8 +3,9 @@ kabenv datasheet
 
 kabenv turns a differential RF carrier from 10 to 450 MHz into a voltage on OUT that follows the
 carrier's envelope. It is meant for on-off-keyed wake-up and signal-strength readings while the
-radio sleeps, with a comparator or an ADC sampling input across OUT and REF. It runs from 1.62 to
-1.98 V and from -40 to 125 C in SKY130.
+radio sleeps, with a comparator or an ADC sampling input across OUT and REF. It is specified from
+1.62 to 1.98 V and from -40 to 125 C in SKY130. In this release the detector loses its function
+where the top of the supply range meets the top of the temperature range (see Open rows).
 
 The envelope is read as OUT minus REF. REF is a full copy of the peak detector fed by a replica of
 the rectifier's idle current, so with no carrier OUT and REF sit at the same level (near 0.13 V at
@@ -194,6 +195,12 @@ Open rows
 These rows of the specification are not met in this release. Each is open in signoff/pending with
 its best figure and reason, and the attempts made are in doc/attempts.
 
+- At 1.98 V and 125 C the rectifier idles in class A, and the conversion gain at 100 mV and
+  450 MHz is only 0.11 to 0.17 V/V over typical, slow and fast devices, with the transfer square
+  law (function_hot_high, ripple_hot_high). At 1.98 V and 27 C with typical devices the 20 mV point
+  already falls 1.75 dB short of the line fit (conformance_high_supply), so the idle current
+  rises with the supply well before the function is lost. Supplies between 1.8 and 1.98 V at
+  high temperature have not been simulated in this release.
 - At ss_cold (1.62 V, -40 C) the rectifier's held drain node slews late, and the conversion gain
   at 450 MHz falls below 1 V/V (function, flat_ratio, rect_droop).
 - The 20 mV point of the transfer falls short of the line fit by more than 1 dB at ss_cold and in

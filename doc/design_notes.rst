@@ -280,6 +280,19 @@ Servo start at enable
    sources start strong, the dumps take the excess and the outputs rise to idle from below. The
    enable bench read 1.36 us at ss and 1.25 us at ss_cold.
 
+Class-A idle at 1.98 V and 125 C
+   The locked corners pair 1.98 V only with -40 C and 125 C only with 1.62 V, and the corner
+   crossings missed 1.98 V with 125 C. There the flat bench read 0.109 to 0.169 V/V, and at tt
+   and 1.98 V the conform bench read 1.75 dB (signoff sim on commit d524263). The drain node sits
+   at VDD less the hold amplifier's VSG, so it rises to 0.74 V, each dump's floor rises to 44 to
+   63 uA, the servo sets the idle steering current to that floor and both halves conduct at idle.
+   The rows function_hot_high, ripple_hot_high and conformance_high_supply now run these cases.
+   An NMOS hold amplifier on a low-threshold device holds the node at 0.43 to 0.61 V and meets
+   the first two rows, but it rang in the dump's loop at ff, pulled the steering gate up too
+   weakly at ss, or left a dead zone at ff that failed conformance there, depending on its cut.
+   The cells keep the PMOS amplifier and the rows stay open (Rectifier idle at 1.98 V and 125 C
+   attempts).
+
 Layout
 ------
 

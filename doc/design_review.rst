@@ -176,3 +176,8 @@ Revision 2
      - The active inductor's Q is not held by Rw, and the divider ties the follower's DC level to the loop's AC ratio.
      - MIMs across the level-shift divider set the AC ratio apart from the DC level, Rw tracks gm4 through a diode-referenced gate, and the follower sits in an isolated p-well.
      - ota_ac at every corner: peaking_db, flat_db and gain_db (rows ota_peaking and ota_flat).
+   * - R20
+     - serious
+     - At 1.98 V and 125 C the rectifier idles in class A; gain falls to 0.11 V/V.
+     - Open: the dump floor follows the supply-referenced drain node.
+     - flat and conform at 1.98 V (rows function_hot_high, ripple_hot_high, conformance_high_supply).

@@ -1,8 +1,10 @@
 # kabenv
 
 kabenv is a wideband RF envelope detector hard macro in SKY130 for a wireless microcontroller. It
-tracks the envelope of differential carriers up to 450 MHz from 1.62 to 1.98 V and from -40 to
-125 C, for on-off-keyed wake-up and signal-strength readings while the radio sleeps. The chain is
+tracks the envelope of differential carriers up to 450 MHz, specified from 1.62 to 1.98 V and from
+-40 to 125 C, for on-off-keyed wake-up and signal-strength readings while the radio sleeps. In
+this release it does not meet that range everywhere: the rows marked open below, among them the
+main function at 1.98 V and 125 C, are the places where it falls short. The chain is
 open loop, after the reference paper (A Novel Wide-Band Envelope Detector, sections II and III):
 a degenerated OTA with gyrator-C active-inductor loads, a MIM and res_high_po high-pass, a
 current-mode full-wave rectifier and a peak detector, all biased by a beta-multiplier reference
