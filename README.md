@@ -79,6 +79,9 @@ Open rows are listed with their reasons in signoff/pending, and stretch rows gat
 | rect_droop | min -1.3 dB | -0.213 | -0.789 | -7.87 | 0.231 | open |
 <!-- results: end -->
 
+The rows function_hot_high, ripple_hot_high and conformance_high_supply were added after the run
+that this table names and are not in it. They are open, with their figures, in signoff/pending.
+
 After a sign-off run, `make results RUN="..."` writes this table again from build/signoff/kabenv,
 with RUN naming that run, and also the datasheet's key-parameter table. Rows still open are in
 `signoff/pending` with their reasons, and the tries made on the hardest of them are written up in
