@@ -4,8 +4,8 @@ kabenv datasheet
 kabenv turns a differential RF carrier from 10 to 450 MHz into a voltage on OUT that follows the
 carrier's envelope. It is meant for on-off-keyed wake-up and signal-strength readings while the
 radio sleeps, with a comparator or an ADC sampling input across OUT and REF. It is specified from
-1.62 to 1.98 V and from -40 to 125 C in SKY130. In this release the detector loses its function
-where the top of the supply range meets the top of the temperature range (see Open rows).
+1.62 to 1.98 V and from -40 to 125 C in SKY130. In this release, at 125 C the conversion gain
+already falls below 1 V/V at 1.8 V, and at 1.98 V and 125 C the function is lost (see Open rows).
 
 The envelope is read as OUT minus REF. REF is a full copy of the peak detector fed by a replica of
 the rectifier's idle current, so with no carrier OUT and REF sit at the same level (near 0.13 V at
@@ -63,7 +63,9 @@ Pins
 
 The usual wake-up takes PD low and EN high together. The output is within 1 dB of its final value
 within 2 us of that edge at every corner, also with 100 pF coupling capacitors a side that start
-discharged. The supply current in each mode is in the integration figures below.
+discharged. This holds after EN has been low, or PD high, for at least 1 us, as in the modes
+bench; shorter pulses were seen to take longer, and no bench of this release runs them. The
+supply current in each mode is in the integration figures below.
 
 Operation
 ---------
@@ -147,11 +149,14 @@ pattern, come from the real-number model and are in the model records (``make mo
 Reading OUT against REF
 -----------------------
 
-A comparator threshold or ADC code should be referred to REF, never to VSS. REF tracks OUT's
-idle level within 2 mV at every corner (zero_level). Both pins are high impedance behind a
-6.5 kOhm filter, so a sampling input must settle its charge against 2 pF per pin, and a DC load
-below 10 MOhm pulls the level down. Both pins are at
-VSS in standby and power-down, so a comparator across them reads no envelope there.
+A comparator threshold or ADC code should be referred to REF, never to VSS. Without device
+mismatch, REF tracks OUT's idle level within 2 mV at every corner (zero_level). Device mismatch
+moves that zero level by several millivolts: over 20 mismatch samples at tt, OUT minus REF with no
+carrier ranged from -7.3 to +17.1 mV, 7.1 mV at one sigma (sign-off sim of flat at tt with 20
+samples, on commit daa5248), so a threshold needs that margin. Both pins are high impedance behind
+a 6.5 kOhm filter, so a sampling input must settle its charge against 2 pF per pin, and a DC load
+below 10 MOhm pulls the level down. Both pins are at VSS in standby and power-down, so a comparator
+across them reads no envelope there.
 
 The detector holds the peak, and the store is discharged by a constant current, so a falling
 envelope is followed at a fixed slew (the fall row). After a carrier of 1 V, far past full scale,
@@ -200,10 +205,15 @@ its best figure and reason, and the attempts made are in doc/attempts.
   450 MHz is only 0.11 to 0.17 V/V over typical, slow and fast devices, with the transfer square
   law (function_hot_high, ripple_hot_high). At 1.98 V and 27 C with typical devices the 20 mV point
   already falls 1.75 dB short of the line fit (conformance_high_supply), so the idle current
-  rises with the supply well before the function is lost. Supplies between 1.8 and 1.98 V at
-  high temperature have not been simulated in this release.
+  rises with the supply well before the function is lost. With typical devices at 1.8 V and
+  125 C the conversion gain at 450 MHz is already below 1 V/V (0.91 V/V), and the 20 mV point
+  falls 1.36 dB short of the line fit (sign-off sim of flat and conform at tt with temp 125, on
+  commit daa5248).
 - At ss_cold (1.62 V, -40 C) the rectifier's held drain node slews late, and the conversion gain
-  at 450 MHz falls below 1 V/V (function, flat_ratio, rect_droop).
+  at 450 MHz falls below 1 V/V (function, flat_ratio, rect_droop). flat_ratio and rect_droop fail
+  at 1.62 V and -40 C with typical devices too, from the same cause: 450 MHz against 10 MHz reads
+  -3.23 dB, and the rectifier alone droops 2.59 dB, while the gain there is still 1.31 V/V
+  (sign-off sim of flat and rect_ac at tt with vdd 1.62 and temp -40, on commit daa5248).
 - The 20 mV point of the transfer falls short of the line fit by more than 1 dB at ss_cold and in
   two of the ten mismatch samples (conformance, conformance_mismatch).
 - The rectifier's input-referred offset is over the specification's 5 mV at 3 sigma, because the
