@@ -1,7 +1,8 @@
 * enable: settling from power-down with a 100 MHz carrier present
 .include cells/kabenv.spice
 
-.param amplitude=0.02 coupling=1m ground=1g
+* awake = 1 holds EN high and PD low from the start, for the reference runs
+.param amplitude=0.02 coupling=1m ground=1g awake=0
 Vdd vdd 0 {vdd}
 Xdut vdd 0 inp inn en pd out ref kabenv
 Cload out 0 2p
@@ -20,14 +21,17 @@ Rcp sp2 inp {coupling}
 Rcn sn2 inn {coupling}
 
 * PD falls and EN rises together at 0.2 us, 1 ns edges through 200 ohm
-Ven enx 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
+Ven enx 0 pulse({vdd * awake} {vdd} 0.2u 1n 1n 1 2)
 Ren enx en 200
-Vpd pdx 0 pulse({vdd} 0 0.2u 1n 1n 1 2)
+Vpd pdx 0 pulse({vdd * (1 - awake)} 0 0.2u 1n 1n 1 2)
 Rpd pdx pd 200
 
 .control
 set num_threads=1
-save v(out) v(ref)
+save v(out) v(ref) v(inp) v(inn) v(xdut.pre) v(xdut.vcmi)
+
+* The floating-source tables hold OUT minus REF. The AC-coupled ones add INP, INN and PRE, and
+* each reference table holds OUT minus REF and VCMI from the active operating point.
 
 * floating source
 tran 100p 4.2u
@@ -59,24 +63,63 @@ alterparam amplitude=0.02
 reset
 tran 100p 4.2u
 let signal = v(out) - v(ref)
-linearize signal
-wrdata enable_ac20.txt signal
+let inp_side = v(inp)
+let inn_side = v(inn)
+let pre = v(xdut.pre)
+linearize signal inp_side inn_side pre
+wrdata enable_ac20.txt signal inp_side inn_side pre
 reset
 
 alterparam amplitude=0.1
 reset
 tran 100p 4.2u
 let signal = v(out) - v(ref)
-linearize signal
-wrdata enable_ac100.txt signal
+let inp_side = v(inp)
+let inn_side = v(inn)
+let pre = v(xdut.pre)
+linearize signal inp_side inn_side pre
+wrdata enable_ac100.txt signal inp_side inn_side pre
 reset
 
 alterparam amplitude=0.16
 reset
 tran 100p 4.2u
 let signal = v(out) - v(ref)
-linearize signal
-wrdata enable_ac160.txt signal
-echo "enable_runs = 6"
+let inp_side = v(inp)
+let inn_side = v(inn)
+let pre = v(xdut.pre)
+linearize signal inp_side inn_side pre
+wrdata enable_ac160.txt signal inp_side inn_side pre
+reset
+
+* references: the AC-coupled source from the active operating point, where the caps hold
+* VCMI's level from the start
+alterparam awake=1
+alterparam amplitude=0.02
+reset
+tran 100p 2u
+let signal = v(out) - v(ref)
+let vcmi = v(xdut.vcmi)
+linearize signal vcmi
+wrdata enable_ref20.txt signal vcmi
+reset
+
+alterparam amplitude=0.1
+reset
+tran 100p 2u
+let signal = v(out) - v(ref)
+let vcmi = v(xdut.vcmi)
+linearize signal vcmi
+wrdata enable_ref100.txt signal vcmi
+reset
+
+alterparam amplitude=0.16
+reset
+tran 100p 2u
+let signal = v(out) - v(ref)
+let vcmi = v(xdut.vcmi)
+linearize signal vcmi
+wrdata enable_ref160.txt signal vcmi
+echo "enable_runs = 9"
 .endc
 .end

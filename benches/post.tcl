@@ -76,27 +76,68 @@ proc post::step {folder figures} {
     return [dict create rise_us [expr {1e6 * $rise}] fall_us [expr {1e6 * $fall}] overshoot_pct $overshoot]
 }
 
-# Worst settling over the floating-source runs, and over the AC-coupled ones. An AC-coupled
-# run that has not settled by the end of its window gets the window length as a lower bound,
-# so its own row fails without voiding the floating-source figure.
+# Worst settling over the floating-source runs, against the mean of each run's last 0.2 us, and
+# over the AC-coupled runs, against a reference run from the active operating point with the same
+# source, since the coupling caps can still be charging at the end of a wake-up run. An AC-coupled
+# run that has not settled by the end of its window gets the window length as a lower bound, so
+# its own row fails without voiding the floating-source figure. precharge_mv is the worst distance
+# of INP or INN in the AC-coupled runs, each averaged over the carrier period before PRE falls,
+# from the active VCMI: the charge the coupling caps are left with. A floating source holds no
+# such charge, so its runs are left out of that figure.
 proc post::enable {folder figures} {
     set worst 0.0
-    foreach file {enable_20.txt enable_100.txt enable_160.txt} {
-        lassign [table $folder $file] times values
+    set coupled 0.0
+    set precharge 0.0
+    foreach amplitude {20 100 160} {
+        lassign [enable_reference $folder enable_ref$amplitude.txt] reference vcmi
+        lassign [table $folder enable_$amplitude.txt] times values
         set final [lindex [measure::window $times $values 4.0e-6 4.2e-6] 0]
         set worst [expr {max($worst, [measure::settle $times $values 0.0 $final 1.0 0.2e-6])}]
-    }
-    set coupled 0.0
-    foreach file {enable_ac20.txt enable_ac100.txt enable_ac160.txt} {
-        lassign [table $folder $file] times values
-        set final [lindex [measure::window $times $values 4.0e-6 4.2e-6] 0]
-        if {[catch {measure::settle $times $values 0.0 $final 1.0 0.2e-6} settle]} {
-            puts "note: $file not settled ($settle), settle_ac_us is a lower bound"
+
+        lassign [table $folder enable_ac$amplitude.txt] times values - inp - inn - pre
+        if {[catch {measure::settle $times $values 0.0 $reference 1.0 0.2e-6} settle]} {
+            puts "note: enable_ac$amplitude.txt not settled ($settle), settle_ac_us is a lower bound"
             set settle [expr {[lindex $times end] - 0.2e-6}]
         }
         set coupled [expr {max($coupled, $settle)}]
+        set precharge [expr {max($precharge, [precharge_error $times $inp $inn $pre $vcmi])}]
     }
-    return [dict create settle_us [expr {1e6 * $worst}] settle_ac_us [expr {1e6 * $coupled}]]
+    return [dict create settle_us [expr {1e6 * $worst}] settle_ac_us [expr {1e6 * $coupled}] \
+        precharge_mv [expr {1e3 * $precharge}]]
+}
+
+# settled OUT minus REF and VCMI of a reference run, its last 0.2 us, which must agree with
+# 1.4 to 1.6 us within 0.1 dB
+proc post::enable_reference {folder name} {
+    lassign [table $folder $name] times values - vcmi
+    if {$vcmi eq ""} {
+        error "$name has no VCMI column"
+    }
+    set final [lindex [measure::window $times $values 1.8e-6 2.0e-6] 0]
+    set early [lindex [measure::window $times $values 1.4e-6 1.6e-6] 0]
+    if {$final <= 0 || $early <= 0 || abs([measure::db [expr {$final / $early}]]) > 0.1} {
+        error "the reference run $name has not settled: $early V, then $final V"
+    }
+    return [list $final [lindex [measure::window $times $vcmi 1.8e-6 2.0e-6] 0]]
+}
+
+# distance of INP or INN from vcmi, each averaged over the 10 ns before PRE falls
+proc post::precharge_error {times inp inn pre vcmi} {
+    if {$pre eq ""} {
+        error "a wake-up table has no PRE column"
+    }
+    set high [tcl::mathfunc::max {*}$pre]
+    if {$high < 1.0} {
+        error "PRE never rose (highest [format %.3f $high] V)"
+    }
+    set level [expr {0.5 * $high}]
+    set end [measure::crossing $times $pre $level fall [measure::crossing $times $pre $level rise 0.0]]
+    set worst 0.0
+    foreach side [list $inp $inn] {
+        set mean [lindex [measure::window $times $side [expr {$end - 10e-9}] $end] 0]
+        set worst [expr {max($worst, abs($mean - $vcmi))}]
+    }
+    return $worst
 }
 
 # Each wake-up (from standby, from standby again, and from power-down with EN already high)

@@ -302,21 +302,93 @@ check "cm rejection of a negative common-mode output" {dict get [post::cm . [dic
 fails "cm with a halved tone fails" {post::cm . [dict create diff_mean 0.2 cm_mean 0.002 diff_src 0.2 cm_src 0.1]} "*cm tone*"
 check "standby current in uA" {dict get [post::standby . [dict create idd_standby -1.2e-4]] idd_ua} 120.0 1e-9
 
-# enable settling of OUT minus REF, worst of the floating runs and of the AC-coupled runs
+# enable: OUT minus REF rises as 0.2 (1 - exp(-t / tau)) after 0.2 us in each wake-up table, PRE
+# is high from 0.3 us to pre_end, and INP and INN sit at their given levels. The reference tables
+# hold the settled 0.2 V and a VCMI of 0.7 V.
+proc enable_wake {folder name tau {pre_end 0.8e-6} {inp 0.7} {inn 0.7}} {
+    set lines {}
+    for {set index 0} {$index <= 4200} {incr index} {
+        set t [expr {$index * 1e-9}]
+        set v [expr {$t < 0.2e-6 ? 0.0 : 0.2 * (1 - exp(-($t - 0.2e-6) / $tau))}]
+        set pre [expr {$t > 0.3e-6 && $t < $pre_end ? 1.8 : 0.0}]
+        lappend lines [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" $t $v $t $inp $t $inn $t $pre]
+    }
+    write $folder $name [join $lines \n]
+}
+proc enable_ref {folder name {late 0.2}} {
+    set lines {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend lines [format "%.9e %.9e %.9e %.9e" $t [expr {$t < 1.7e-6 ? 0.2 : $late}] $t 0.7]
+    }
+    write $folder $name [join $lines \n]
+}
 proc enable_case {taus} {
     set folder [scratch]
-    set times {}
-    for {set index 0} {$index <= 4200} {incr index} {lappend times [expr {$index * 1e-9}]}
     foreach name {20 100 160 ac20 ac100 ac160} tau $taus {
-        set values {}
-        foreach t $times {lappend values [expr {$t < 0.2e-6 ? 0.0 : 0.2 * (1 - exp(-($t - 0.2e-6) / $tau))}]}
-        table $folder enable_$name.txt $times $values
+        enable_wake $folder enable_$name.txt $tau
+    }
+    foreach name {ref20 ref100 ref160} {
+        enable_ref $folder enable_$name.txt
     }
     return $folder
 }
 set onedb [expr {log(1.0 / (1.0 - pow(10, -1 / 20.0)))}]
 check "enable worst floating run" {dict get [post::enable [enable_case {100e-9 300e-9 200e-9 50e-9 50e-9 50e-9}] {}] settle_us} [expr {0.3 * $onedb}] 2e-3
 check "enable worst AC-coupled run" {dict get [post::enable [enable_case {50e-9 50e-9 50e-9 100e-9 50e-9 400e-9}] {}] settle_ac_us} [expr {0.4 * $onedb}] 2e-3
+check "enable inputs at VCMI" {dict get [post::enable [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}] {}] precharge_mv} 0.0 1e-6
+
+# the AC-coupled run settles onto the reference's level, not onto its own last 0.2 us: a run
+# that ends 20 % high is read against 0.2 V and has not settled
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+set lines {}
+for {set index 0} {$index <= 4200} {incr index} {
+    set t [expr {$index * 1e-9}]
+    set v [expr {$t < 0.2e-6 ? 0.0 : 0.24 * (1 - exp(-($t - 0.2e-6) / 50e-9))}]
+    lappend lines [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" $t $v $t 0.7 $t 0.7 $t [expr {$t > 0.3e-6 && $t < 0.8e-6 ? 1.8 : 0.0}]]
+}
+write $folder enable_ac100.txt [join $lines \n]
+check "enable AC run above the reference is a lower bound" {dict get [post::enable $folder {}] settle_ac_us} 4.0 1e-6
+
+# precharge: worst side over the runs, INP and INN unequal in both orders, above and below VCMI
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+enable_wake $folder enable_ac20.txt 50e-9 0.8e-6 0.69 0.66
+check "enable precharge, INN the worse side" {dict get [post::enable $folder {}] precharge_mv} 40.0 1e-6
+enable_wake $folder enable_ac20.txt 50e-9 0.8e-6 0.66 0.69
+check "enable precharge, INP the worse side" {dict get [post::enable $folder {}] precharge_mv} 40.0 1e-6
+enable_wake $folder enable_ac160.txt 50e-9 0.8e-6 0.72 0.75
+check "enable precharge above VCMI, worse than another run" {dict get [post::enable $folder {}] precharge_mv} 50.0 1e-6
+enable_wake $folder enable_160.txt 50e-9 0.8e-6 0.6 0.6
+check "enable precharge leaves the floating runs out" {dict get [post::enable $folder {}] precharge_mv} 50.0 1e-6
+
+# the precharge error is read where PRE falls, not at the end of the run
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+set lines {}
+for {set index 0} {$index <= 4200} {incr index} {
+    set t [expr {$index * 1e-9}]
+    set v [expr {$t < 0.2e-6 ? 0.0 : 0.2 * (1 - exp(-($t - 0.2e-6) / 50e-9))}]
+    set side [expr {$t < 0.81e-6 ? 0.68 : 0.7}]
+    lappend lines [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" $t $v $t $side $t $side $t [expr {$t > 0.3e-6 && $t < 0.8e-6 ? 1.8 : 0.0}]]
+}
+write $folder enable_ac100.txt [join $lines \n]
+check "enable precharge at the end of PRE" {dict get [post::enable $folder {}] precharge_mv} 20.0 1e-6
+
+# missing or garbled input
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+file delete [file join $folder enable_ref100.txt]
+fails "enable without a reference run fails" {post::enable $folder {}} "no table at*"
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+enable_ref $folder enable_ref160.txt 0.22
+fails "enable with an unsettled reference fails" {post::enable $folder {}} "the reference run enable_ref160.txt has not settled*"
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+table $folder enable_ref20.txt {0 1e-6 2e-6} {0.2 0.2 0.2}
+fails "enable with a reference missing VCMI fails" {post::enable $folder {}} "*has no VCMI column"
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+enable_wake $folder enable_ac100.txt 50e-9 5e-6
+fails "enable with PRE still high at the end fails" {post::enable $folder {}} "no fall through*"
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+enable_wake $folder enable_ac20.txt 50e-9 0.2e-6
+fails "enable with PRE never high fails" {post::enable $folder {}} "PRE never rose*"
 
 # loops: a Tian table pair gives pm_NAME_deg; a run with neither tables nor kicks fails
 fails "loops with nothing to judge fails" {post::loops [scratch] {}} "no Tian probe tables*"
