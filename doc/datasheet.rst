@@ -83,8 +83,9 @@ detector turns the output current into a voltage on a res_high_po, and an NMOS f
 15 pF store that a constant current discharges. That current is a VGS over a res_high_po string,
 so it spreads less over the corners than the reference current. A 6.5 kOhm and 3.7 pF filter
 between the store and the pin smooths the ripple at low carriers. REF is a full copy of the
-follower, store, sink and filter, fed by IREP. After enable a buffer drives INP and INN to VCMI
-through its own output devices until both are within 10 mV of it, or until a timeout.
+follower, store, sink and filter, fed by IREP. After enable a buffer drives INP and INN to a
+copy of VCMI through its own output devices until its input pair is near balance, or until a
+timeout.
 
 Key parameters
 --------------
@@ -96,7 +97,7 @@ amplitude, with 2 pF on OUT and on REF. Min and max are taken over the four corn
 capacitors high) and ff (1.98 V, -40 C, resistors and capacitors low). Typ is tt. The table is
 generated from the sign-off run that its first line names, and the README's results table holds
 every row of that run with its status. The rows at 1.98 V and 125 C came later and are under Open
-rows.
+rows, and the wake-up through coupling capacitors changed after it (see Input coupling).
 
 .. include:: key_parameters.rst
 
@@ -124,24 +125,24 @@ Curves
 
 .. figure:: transfer.png
 
-   OUT minus REF against input amplitude at 100 MHz, conform bench, tt, OTA extracted, from the
-   sign-off run of .ci/run on a clean clone of commit 025efbc.
+   OUT minus REF against input amplitude at 100 MHz, conform bench, tt, OTA extracted, from
+   signoff sim of the bench at tt on commit eb5b524.
 
 .. figure:: carrier.png
 
    OUT minus REF against carrier frequency at 100 mV, relative to 10 MHz, bw bench, tt, OTA
-   extracted, from the same run.
+   extracted, signoff sim at tt on commit eb5b524.
 
 .. figure:: step.png
 
    Response to a 160 to 16 mV step and back at 100 MHz with 10 ns envelope edges, step bench, tt,
-   OTA extracted, from the same run.
+   OTA extracted, signoff sim at tt on commit eb5b524.
 
 .. figure:: enable.png
 
    Wake-up with PD falling and EN rising at 0.2 us and 100 mV at 100 MHz present, from a floating
-   source and through discharged 100 pF capacitors a side, enable bench, tt, OTA extracted, from
-   the same run.
+   source and through discharged 100 pF capacitors a side, enable bench, tt, OTA extracted,
+   signoff sim at tt on commit eb5b524.
 
 Longer records, such as the transfer from 5 to 200 mV at three carriers and a long on-off-keyed
 pattern, come from the real-number model and are in the model records (``make model-records``).
@@ -167,7 +168,12 @@ Input coupling
 
 The input can be floating, transformer-coupled or capacitor-coupled. With coupling capacitors,
 the largest allowed is 100 pF a side, the value for which the precharge and enable rows hold.
-The precharge buffer is sized for 100 pF, and larger capacitors have not been simulated.
+The precharge buffer is sized for 100 pF, and larger capacitors have not been simulated. With
+100 pF a side from discharged capacitors, the inputs end the precharge 0.8 mV from VCMI at tt and
+up to 35 mV at ss, and the rest settles through the 20 kOhm bias resistors within the 2 us
+wake-up (enable bench, signoff sim at the four corners and at 1.98 V with 125 C on commit
+eb5b524: 0.98 us at tt, 1.35 us at ss, the slowest of the four corners, and 1.71 us at tt with
+1.98 V and 125 C, where the gain is lost, see Open rows).
 When DC-coupled, the source's common mode must stay within the input common-mode range of the
 integration figures, since the 20 kOhm bias resistors then pull against the source.
 

@@ -144,6 +144,30 @@ Reference dip at enable
    enable and pulled the reference to 15 % of its current at ss_cold. A long NMOS pass now fills
    the output gate, limiting the dip to 74 %, at the cost of 90 ns of turn-on.
 
+Precharge
+---------
+
+Precharge target below VCMI
+   kabenv_pre's buffers aim at vcmi_local, a two-unit copy of the bias cell's VCMI replica, since
+   VCMI itself is pulled down through the inputs' 20 kOhm resistors while the coupling caps are
+   empty. The copy's lower devices were 2 um wide against the replica's 0.7 um, so the copy
+   dropped less, and with 100 pF a side the inputs left PRE 159 mV below VCMI at tt (enable
+   bench). The rest settled through the 20 kOhm resistors, about 2 us of time constant, and at tt
+   the output had not settled within 1 dB by the end of the 4.2 us run. The copy's lower devices
+   now match the replica's.
+
+Precharge buffer offset
+   With the copy mended the inputs still left PRE 15 to 74 mV low. The push mirrors a diode at
+   VSG 1.34 V with its own VSD near 0.75 V, and the pull a diode at VGS 0.91 V with its own VDS
+   near 1.05 V, so at tt the push gave 8.5 times its diode and the pull 11.4 times, and the pair
+   settled 34.7 against 24.5 uA: 27 mV of offset at tt and 69 mV at ss (PRE held on, floating
+   source). The pull is now 8 times its diode, which leaves -20 to +12.5 mV over the four
+   corners, tt at 1.62 V and 1.98 V with 125 C (the same runs, widths of 7.5 and 8.5 um were
+   tried too). At the end of PRE the inputs are 0.8 to 35 mV from VCMI (precharge_mv, signoff sim
+   of enable at the four corners and at 1.98 V with 125 C on commit eb5b524), above the
+   architecture's 10 mV at ss and ss_cold: the window ends PRE once each pair side carries 3/8 of
+   its tail, and the copy runs 5 mV below VCMI at tt and 11 mV at ss and ss_cold.
+
 Peak detector
 -------------
 
@@ -359,6 +383,16 @@ AC-coupled enable hidden by a floating source
    that run now grounds the source midpoint and the capacitors must charge through the 20 kOhm
    input bias. It did not settle within 4 us until the precharge buffer (kabenv_pre) drove the
    inputs to VCMI after enable.
+
+AC-coupled enable read against a raised final
+   The AC-coupled enable runs took their final value from their own last 0.2 us, at 4.0 to
+   4.2 us, while the coupling caps were still charging and the output was still 6 to 13 % above
+   its settled level at tt. Settling read 1.42 us at tt in the sign-off run of commit 4315e75;
+   read against the settled level, the same cells had not settled by the end of the run. Each
+   AC-coupled run now has a reference run from the active operating point with the same source,
+   checked settled within 0.1 dB, and settling is read against it. The bench also prints
+   precharge_mv, the input common mode at the end of PRE against VCMI, which read 159 mV at tt
+   before the precharge was mended.
 
 CMFB fault crashed the measurement
    With the CMFB polarity swapped, the common-mode loop latches and its gain stays under unity at

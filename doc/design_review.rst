@@ -129,7 +129,7 @@ Revision 2
    * - R10
      - serious
      - A precharge started by ENA runs before the reference and VCMI exist, so 100 pF a side is not precharged.
-     - kabenv_pre starts on RGOOD from the reference and ends when both inputs are within 10 mV of VCMI, with a timeout.
+     - kabenv_pre starts on RGOOD from the reference and ends when both buffers' pairs are near balance, with a timeout.
      - enable with 100 pF a side from discharged capacitors at 20, 100 and 160 mV (row enable_ac_coupled).
    * - R11
      - serious
@@ -181,3 +181,8 @@ Revision 2
      - At 1.98 V and 125 C the rectifier idles in class A; gain falls to 0.11 V/V.
      - Open: the dump floor follows the supply-referenced drain node.
      - flat and conform at 1.98 V (rows function_hot_high, ripple_hot_high, conformance_high_supply).
+   * - R21
+     - serious
+     - Precharge aimed 159 mV below VCMI; wake-up through 100 pF missed 2 us, hidden by an unsettled final.
+     - Copy matches the VCMI replica; pull ratio offsets the push's.
+     - enable, final from a settled reference, every corner (enable_ac_coupled).

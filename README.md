@@ -81,6 +81,10 @@ Open rows are listed with their reasons in signoff/pending, and stretch rows gat
 
 The rows function_hot_high, ripple_hot_high and conformance_high_supply were added after the run
 that this table names and are not in it. They are open, with their figures, in signoff/pending.
+The precharge and the enable bench changed after that run too, so the enable_ac_coupled and
+pre_overshoot figures above are not today's: signoff sim of enable on commit eb5b524 gives
+settle_ac_us 0.98, 1.35, 1.27 and 0.79, and of loops_pre overshoot_pre_pct 1.6, 6.1, 3.9 and
+0.7, at tt, ss, ss_cold and ff.
 
 After a sign-off run, `make results RUN="..."` writes this table again from build/signoff/kabenv,
 with RUN naming that run, and also the datasheet's key-parameter table. Rows still open are in
