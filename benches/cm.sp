@@ -26,7 +26,9 @@ Rpd pdx pd 200
 set num_threads=1
 save v(out) v(ref) v(sp) v(sn)
 
-tran 50p 1.5u
+* 100 ps steps as in conform
+
+tran 100p 1.5u
 let source = v(sp) - v(sn)
 meas tran diff_src pp source from=1.4u to=1.5u
 echo "diff_src = $&diff_src"
@@ -37,7 +39,7 @@ reset
 
 alterparam differential=0
 reset
-tran 50p 1.5u
+tran 100p 1.5u
 let source = (v(sp) + v(sn)) / 2
 meas tran cm_src pp source from=1.4u to=1.5u
 echo "cm_src = $&cm_src"

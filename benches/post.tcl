@@ -224,8 +224,19 @@ proc post::startup {folder figures} {
 
 proc post::bw {folder figures} {
     lassign [measure::need $figures f10_mean] reference
+    if {$reference <= 0} {
+        error "the 10 MHz output is not above REF"
+    }
     set frequencies {}; set ratios {}
     foreach f {450 700 900 1200} {
+        # the deck runs a frequency only while the one below is within 3 dB, so every run up to
+        # the first fall must be there, and none past it is read
+        if {[llength $ratios] > 0} {
+            set last [lindex $ratios end]
+            if {$last <= 0 || [measure::db $last] <= -3.0} {
+                break
+            }
+        }
         lassign [measure::need $figures f${f}_mean] value
         lappend frequencies $f
         lappend ratios [expr {$value / $reference}]

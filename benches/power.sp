@@ -21,8 +21,10 @@ Rpd pdx pd 200
 set num_threads=1
 save i(vdd) vdd
 
+* 40 ps steps, within 0.02 % of 20 ps at tt
+
 alter @vs[sin] = [ 0 0 450e6 ]
-tran 20p 1.5u 0 20p
+tran 40p 1.5u 0 40p
 meas tran idle_idd avg i(vdd) from=1.4u to=1.5u
 meas tran idle_vdd avg v(vdd) from=1.4u to=1.5u
 echo "idle_idd = $&idle_idd"
@@ -30,7 +32,7 @@ echo "idle_vdd = $&idle_vdd"
 reset
 
 alter @vs[sin] = [ 0 0.16 450e6 ]
-tran 20p 1.5u 0 20p
+tran 40p 1.5u 0 40p
 meas tran full_idd avg i(vdd) from=1.4u to=1.5u
 meas tran full_vdd avg v(vdd) from=1.4u to=1.5u
 echo "full_idd = $&full_idd"

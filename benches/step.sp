@@ -24,7 +24,9 @@ Rpd pdx pd 200
 set num_threads=1
 save v(out) v(ref) v(sp) v(sn)
 
-tran 50p 4.5u
+* 100 ps steps as in conform
+
+tran 100p 4.5u
 let source = v(sp) - v(sn)
 meas tran src100_high pp source from=0.9u to=1.0u
 meas tran src100_low pp source from=3.4u to=3.5u
@@ -39,7 +41,7 @@ reset
 
 alterparam ahigh=0.16
 reset
-tran 50p 4.5u
+tran 100p 4.5u
 let source = v(sp) - v(sn)
 meas tran src160_high pp source from=0.9u to=1.0u
 meas tran src160_low pp source from=3.4u to=3.5u

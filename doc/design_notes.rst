@@ -443,6 +443,27 @@ Precharge kick inside the buffer's start-up
    first run now finds the end of PRE, and the kick lands 130 ns before it at every corner. The
    overshoot is then 2.5 % at ss with a 9.5 mV kick (sign-off sim of loops_pre at each corner).
 
+Sign-off run past the CI time limit
+   The whole CI took 6160 s here on commit 28b8768 and went past its 7200 s limit on the
+   project's CI. Every carrier run had its step fixed by its maximum step, so bw alone ran
+   372,000 steps a corner. Three changes brought the time down. ngspice now solves with KLU
+   (about 10 % faster, with the same figures where compared). The 100 MHz benches (conform, step, cm) take 100 ps
+   steps instead of 50 ps, and power 40 ps instead of 20 ps. The bw deck runs each frequency
+   only while the one below stays within 3 dB, since the figure is read at the first fall, and
+   its 700 to 1200 MHz runs take about 55 steps a period. Against the CI run of 28b8768, signoff
+   sim of the changed benches read conformance 0.638 dB at tt (was 0.632), 0.694 at ss (0.698)
+   and 1.223 at ss_cold (1.224), step fall 0.677 us at tt (0.678), rejection 28.48 dB at tt
+   (28.59), power 4.979 mW (4.978) and bandwidth 614.6 MHz at tt (616.8) and 793.0 at ff
+   (793.7).
+
+450 MHz output at ss_cold depends on the step
+   The flat bench's 450 MHz case stays at 20 ps steps. At tt, 40 ps moved the output by
+   0.04 %, but at ss_cold it read 67.2 mV at 40 ps, 67.7 at 30 ps, 68.2 at 20 ps and 70.3 at
+   10 ps (signoff sim at 40 ps, the CI run at 20 ps and scratch ngspice at 30 and 10 ps, all on
+   the cells of commit 28b8768). At ss_cold the rectifier's held drain node slews late, so the
+   detected level follows how finely the carrier's edges are resolved. The function and
+   flat_ratio rows fail there at every step we tried.
+
 Model
 -----
 

@@ -121,6 +121,20 @@ check "bandwidth between runs" {measure::bandwidth {700 900 1200} {0.9 0.6 0.4}}
 check "bandwidth below the first run" {measure::bandwidth {700 900} {0.5 0.4}} \
     [expr {pow(10, 1 + (-3.0) / (20 * log10(0.5)) * (log10(700) - 1))}] 1e-6
 
+# the bw deck stops at the first frequency that falls 3 dB; runs up to it must be there
+set bw [dict create f10_mean 0.2 f450_mean 0.19 f700_mean 0.18 f900_mean 0.12]
+check "bw read at its first fall" {dict get [post::bw . $bw] f3db_mhz} \
+    [expr {pow(10, log10(700) + (-3 - 20 * log10(0.9)) / (20 * log10(0.6) - 20 * log10(0.9)) * (log10(900) - log10(700)))}] 1e-6
+check "bw fallen at 450 MHz needs no more runs" {dict get [post::bw . [dict create f10_mean 0.2 f450_mean 0.1]] f3db_mhz} \
+    [expr {pow(10, 1 + (-3.0) / (20 * log10(0.5)) * (log10(450) - 1))}] 1e-6
+check "bw ignores a run past the fall" {dict get [post::bw . [dict merge $bw {f1200_mean 0.5}]] f3db_mhz} \
+    [dict get [post::bw . $bw] f3db_mhz] 1e-9
+check "bw lower bound when nothing falls" {dict get [post::bw . [dict create f10_mean 0.2 f450_mean 0.2 f700_mean 0.2 f900_mean 0.2 f1200_mean 0.19]] f3db_mhz} 1200 1e-9
+fails "bw with a run missing before the fall fails" {post::bw . [dict remove $bw f700_mean]} "figure f700_mean is missing"
+fails "bw with no run past 900 MHz within 3 dB fails" {post::bw . [dict create f10_mean 0.2 f450_mean 0.2 f700_mean 0.2 f900_mean 0.2]} "figure f1200_mean is missing"
+fails "bw with a 10 MHz output at REF fails" {post::bw . [dict create f10_mean 0 f450_mean 0.1]} "*not above REF*"
+fails "bw without its 10 MHz run fails" {post::bw . [dict create f450_mean 0.1]} "figure f10_mean is missing"
+
 # worst-of figures pick the worse in either order
 set flat [dict create zero_mean -0.0012 m10_mean 0.2 m10_pp 0.008 m450_mean 0.18 m450_pp 0.002 m10nl_mean 0.2 m10nl_pp 0.012]
 check "flat gain" {dict get [post::flat . $flat] gain_vv} 1.8 1e-9
