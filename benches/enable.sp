@@ -28,32 +28,42 @@ Rpd pdx pd 200
 
 .control
 set num_threads=1
-save v(out) v(ref) v(inp) v(inn) v(xdut.pre) v(xdut.vcmi)
+save v(out) v(ref) v(inp) v(inn) v(xdut.pre) v(xdut.vcmi) v(sp) v(sn) v(en) v(pd)
 
 * The floating-source tables hold OUT minus REF. The AC-coupled ones add INP, INN and PRE, and
-* each reference table holds OUT minus REF and VCMI from the active operating point.
+* each reference table holds OUT minus REF and VCMI from the active operating point. Every table
+* ends with the source, EN and PD, so the post-processing checks what each run was given.
 
 * floating source
 tran 100p 4.2u
 let signal = v(out) - v(ref)
-linearize signal
-wrdata enable_20.txt signal
+let source = v(sp) - v(sn)
+let en_pin = v(en)
+let pd_pin = v(pd)
+linearize signal source en_pin pd_pin
+wrdata enable_20.txt signal source en_pin pd_pin
 reset
 
 alterparam amplitude=0.1
 reset
 tran 100p 4.2u
 let signal = v(out) - v(ref)
-linearize signal
-wrdata enable_100.txt signal
+let source = v(sp) - v(sn)
+let en_pin = v(en)
+let pd_pin = v(pd)
+linearize signal source en_pin pd_pin
+wrdata enable_100.txt signal source en_pin pd_pin
 reset
 
 alterparam amplitude=0.16
 reset
 tran 100p 4.2u
 let signal = v(out) - v(ref)
-linearize signal
-wrdata enable_160.txt signal
+let source = v(sp) - v(sn)
+let en_pin = v(en)
+let pd_pin = v(pd)
+linearize signal source en_pin pd_pin
+wrdata enable_160.txt signal source en_pin pd_pin
 reset
 
 * ground-referenced source through 100 pF a side
@@ -66,8 +76,11 @@ let signal = v(out) - v(ref)
 let inp_side = v(inp)
 let inn_side = v(inn)
 let pre = v(xdut.pre)
-linearize signal inp_side inn_side pre
-wrdata enable_ac20.txt signal inp_side inn_side pre
+let source = v(sp) - v(sn)
+let en_pin = v(en)
+let pd_pin = v(pd)
+linearize signal inp_side inn_side pre source en_pin pd_pin
+wrdata enable_ac20.txt signal inp_side inn_side pre source en_pin pd_pin
 reset
 
 alterparam amplitude=0.1
@@ -77,8 +90,11 @@ let signal = v(out) - v(ref)
 let inp_side = v(inp)
 let inn_side = v(inn)
 let pre = v(xdut.pre)
-linearize signal inp_side inn_side pre
-wrdata enable_ac100.txt signal inp_side inn_side pre
+let source = v(sp) - v(sn)
+let en_pin = v(en)
+let pd_pin = v(pd)
+linearize signal inp_side inn_side pre source en_pin pd_pin
+wrdata enable_ac100.txt signal inp_side inn_side pre source en_pin pd_pin
 reset
 
 alterparam amplitude=0.16
@@ -88,8 +104,11 @@ let signal = v(out) - v(ref)
 let inp_side = v(inp)
 let inn_side = v(inn)
 let pre = v(xdut.pre)
-linearize signal inp_side inn_side pre
-wrdata enable_ac160.txt signal inp_side inn_side pre
+let source = v(sp) - v(sn)
+let en_pin = v(en)
+let pd_pin = v(pd)
+linearize signal inp_side inn_side pre source en_pin pd_pin
+wrdata enable_ac160.txt signal inp_side inn_side pre source en_pin pd_pin
 reset
 
 * references: the AC-coupled source from the active operating point, where the caps hold
@@ -100,8 +119,11 @@ reset
 tran 100p 2u
 let signal = v(out) - v(ref)
 let vcmi = v(xdut.vcmi)
-linearize signal vcmi
-wrdata enable_ref20.txt signal vcmi
+let source = v(sp) - v(sn)
+let en_pin = v(en)
+let pd_pin = v(pd)
+linearize signal vcmi source en_pin pd_pin
+wrdata enable_ref20.txt signal vcmi source en_pin pd_pin
 reset
 
 alterparam amplitude=0.1
@@ -109,8 +131,11 @@ reset
 tran 100p 2u
 let signal = v(out) - v(ref)
 let vcmi = v(xdut.vcmi)
-linearize signal vcmi
-wrdata enable_ref100.txt signal vcmi
+let source = v(sp) - v(sn)
+let en_pin = v(en)
+let pd_pin = v(pd)
+linearize signal vcmi source en_pin pd_pin
+wrdata enable_ref100.txt signal vcmi source en_pin pd_pin
 reset
 
 alterparam amplitude=0.16
@@ -118,8 +143,11 @@ reset
 tran 100p 2u
 let signal = v(out) - v(ref)
 let vcmi = v(xdut.vcmi)
-linearize signal vcmi
-wrdata enable_ref160.txt signal vcmi
+let source = v(sp) - v(sn)
+let en_pin = v(en)
+let pd_pin = v(pd)
+linearize signal vcmi source en_pin pd_pin
+wrdata enable_ref160.txt signal vcmi source en_pin pd_pin
 echo "enable_runs = 9"
 .endc
 .end

@@ -89,12 +89,14 @@ proc post::enable {folder figures} {
     set coupled 0.0
     set precharge 0.0
     foreach amplitude {20 100 160} {
-        lassign [enable_reference $folder enable_ref$amplitude.txt] reference vcmi
-        lassign [table $folder enable_$amplitude.txt] times values
+        lassign [enable_reference $folder $amplitude] reference vcmi
+        lassign [table $folder enable_$amplitude.txt] times values - source - en - pd
+        enable_stimulus enable_$amplitude.txt $times $source $en $pd $amplitude 0
         set final [lindex [measure::window $times $values 4.0e-6 4.2e-6] 0]
         set worst [expr {max($worst, [measure::settle $times $values 0.0 $final 1.0 0.2e-6])}]
 
-        lassign [table $folder enable_ac$amplitude.txt] times values - inp - inn - pre
+        lassign [table $folder enable_ac$amplitude.txt] times values - inp - inn - pre - source - en - pd
+        enable_stimulus enable_ac$amplitude.txt $times $source $en $pd $amplitude 0
         if {[catch {measure::settle $times $values 0.0 $reference 1.0 0.2e-6} settle]} {
             puts "note: enable_ac$amplitude.txt not settled ($settle), settle_ac_us is a lower bound"
             set settle [expr {[lindex $times end] - 0.2e-6}]
@@ -108,17 +110,44 @@ proc post::enable {folder figures} {
 
 # settled OUT minus REF and VCMI of a reference run, its last 0.2 us, which must agree with
 # 1.4 to 1.6 us within 0.1 dB
-proc post::enable_reference {folder name} {
-    lassign [table $folder $name] times values - vcmi
+proc post::enable_reference {folder amplitude} {
+    set name enable_ref$amplitude.txt
+    lassign [table $folder $name] times values - vcmi - source - en - pd
     if {$vcmi eq ""} {
         error "$name has no VCMI column"
     }
+    enable_stimulus $name $times $source $en $pd $amplitude 1
     set final [lindex [measure::window $times $values 1.8e-6 2.0e-6] 0]
     set early [lindex [measure::window $times $values 1.4e-6 1.6e-6] 0]
     if {$final <= 0 || $early <= 0 || abs([measure::db [expr {$final / $early}]]) > 0.1} {
         error "the reference run $name has not settled: $early V, then $final V"
     }
     return [list $final [lindex [measure::window $times $vcmi 1.8e-6 2.0e-6] 0]]
+}
+
+# A run's carrier (amplitude in mV, read peak to peak over its last 0.1 us) and its start: asleep
+# (EN low, PD high) or awake (EN high, PD low) over the first 0.1 us, awake over the last 0.1 us.
+proc post::enable_stimulus {name times source en pd amplitude awake} {
+    if {$pd eq ""} {
+        error "$name has no source, EN and PD columns"
+    }
+    set stop [lindex $times end]
+    set carrier [expr {1e3 * [lindex [measure::window $times $source [expr {$stop - 0.1e-6}] $stop] 1] / 2}]
+    if {abs($carrier / $amplitude - 1) > 0.03} {
+        error "$name: the carrier is [format %.1f $carrier] mV, not $amplitude mV"
+    }
+    set supply [lindex [measure::window $times $en [expr {$stop - 0.1e-6}] $stop] 0]
+    if {$supply < 1.5} {
+        error "$name: EN ends at [format %.3f $supply] V, not high"
+    }
+    set levels [list [lindex [measure::window $times $en 0.0 0.1e-6] 0] [lindex [measure::window $times $pd 0.0 0.1e-6] 0] \
+        [lindex [measure::window $times $pd [expr {$stop - 0.1e-6}] $stop] 0]]
+    set wanted [list $awake [expr {1 - $awake}] 0]
+    foreach level $levels high $wanted pin {EN PD PD} when {starts starts ends} {
+        if {abs($level / $supply - $high) > 0.1} {
+            error "$name: $pin $when at [format %.3f $level] V"
+        }
+    }
 }
 
 # distance of INP or INN from vcmi, each averaged over the 10 ns before PRE falls

@@ -17,8 +17,8 @@ XMcopy_diode copy_gate copy_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 
 XMcopy_src vcmi_local copy_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMcopy_in_a vcmi_local vcmi_local copy_deg_a VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ two units of the VCMI replica
 XMcopy_deg_a copy_deg_a vcmi_local VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ same as XMcmi_lift, so the copy drops as VCMI does
-XMcopy_in_b vcmi_local vcmi_local copy_deg_b VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XMcopy_deg_b copy_deg_b vcmi_local VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMcopy_in_b vcmi_local vcmi_local copy_deg_b VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ second unit
+XMcopy_deg_b copy_deg_b vcmi_local VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XMcopy_deg_a
 XMcopy_off copy_gate PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Each side is a current-mirror OTA in unity feedback, the pair comparing its input
@@ -37,7 +37,7 @@ XMpush_p INP up_p VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.3
 XMdown_p down_p down_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMturn_p turn_p down_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsink_p turn_p turn_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpull_p INP turn_p VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 8x: its VDS sits above its diode's VGS and the push's VSD below its diode's, so 8x pulls as the push's 10x
+XMpull_p INP turn_p VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 8x against the push's 10x, since its VDS sits above its diode's VGS and the push's VSD below; balanced at tt only
 
 * buffer, INN side
 XMtail_n tail_n tail_gate VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 60 uA
@@ -50,7 +50,7 @@ XMpush_n INN up_n VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.3
 XMdown_n down_n down_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMturn_n turn_n down_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsink_n turn_n turn_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpull_n INN turn_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 8x: its VDS sits above its diode's VGS and the push's VSD below its diode's, so 8x pulls as the push's 10x
+XMpull_n INN turn_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 8x against the push's 10x, since its VDS sits above its diode's VGS and the push's VSD below; balanced at tt only
 
 * mirror clamps
 * Weak on purpose: at the end of PRE the tail stops first and both output currents fall

@@ -154,7 +154,8 @@ A comparator threshold or ADC code should be referred to REF, never to VSS. With
 mismatch, REF tracks OUT's idle level within 2 mV at every corner (zero_level). Device mismatch
 moves that zero level by several millivolts: over 20 mismatch samples at tt, OUT minus REF with no
 carrier ranged from -7.3 to +17.1 mV, 7.1 mV at one sigma (sign-off sim of flat at tt with 20
-samples, on commit daa5248), so a threshold needs that margin. Both pins are high impedance behind
+samples, OTA extracted and the other blocks schematic, on commit daa5248), so a threshold needs
+that margin. Both pins are high impedance behind
 a 6.5 kOhm filter, so a sampling input must settle its charge against 2 pF per pin, and a DC load
 below 10 MOhm pulls the level down. Both pins are at VSS in standby and power-down, so a comparator
 across them reads no envelope there.
@@ -171,8 +172,8 @@ the largest allowed is 100 pF a side, the value for which the precharge and enab
 The precharge buffer is sized for 100 pF, and larger capacitors have not been simulated. With
 100 pF a side from discharged capacitors, the inputs end the precharge 0.8 mV from VCMI at tt and
 up to 35 mV at ss, and the rest settles through the 20 kOhm bias resistors within the 2 us
-wake-up (enable bench, signoff sim at the four corners and at 1.98 V with 125 C on commit
-eb5b524: 0.98 us at tt, 1.35 us at ss, the slowest of the four corners, and 1.71 us at tt with
+wake-up (enable bench with the OTA extracted and the other blocks schematic, signoff sim at the
+four corners and at 1.98 V with 125 C on commit eb5b524: 0.98 us at tt, 1.35 us at ss, the slowest of the four corners, and 1.71 us at tt with
 1.98 V and 125 C, where the gain is lost, see Open rows).
 When DC-coupled, the source's common mode must stay within the input common-mode range of the
 integration figures, since the 20 kOhm bias resistors then pull against the source.
@@ -213,13 +214,14 @@ its best figure and reason, and the attempts made are in doc/attempts.
   already falls 1.75 dB short of the line fit (conformance_high_supply), so the idle current
   rises with the supply well before the function is lost. With typical devices at 1.8 V and
   125 C the conversion gain at 450 MHz is already below 1 V/V (0.91 V/V), and the 20 mV point
-  falls 1.36 dB short of the line fit (sign-off sim of flat and conform at tt with temp 125, on
-  commit daa5248).
+  falls 1.36 dB short of the line fit (sign-off sim of flat and conform at tt with temp 125, OTA
+  extracted and the other blocks schematic, on commit daa5248).
 - At ss_cold (1.62 V, -40 C) the rectifier's held drain node slews late, and the conversion gain
   at 450 MHz falls below 1 V/V (function, flat_ratio, rect_droop). flat_ratio and rect_droop fail
   at 1.62 V and -40 C with typical devices too, from the same cause: 450 MHz against 10 MHz reads
   -3.23 dB, and the rectifier alone droops 2.59 dB, while the gain there is still 1.31 V/V
-  (sign-off sim of flat and rect_ac at tt with vdd 1.62 and temp -40, on commit daa5248).
+  (sign-off sim at tt with vdd 1.62 and temp -40, on commit daa5248, of flat with the OTA
+  extracted and of rect_ac, whose blocks are all schematic).
 - The 20 mV point of the transfer falls short of the line fit by more than 1 dB at ss_cold and in
   two of the ten mismatch samples (conformance, conformance_mismatch).
 - The rectifier's input-referred offset is over the specification's 5 mV at 3 sigma, because the

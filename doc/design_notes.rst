@@ -394,6 +394,14 @@ AC-coupled enable read against a raised final
    precharge_mv, the input common mode at the end of PRE against VCMI, which read 159 mV at tt
    before the precharge was mended.
 
+Enable runs that trusted their stimulus
+   The enable bench read settling from nine runs without looking at what drove them. A reference
+   run that started from power-down instead of awake would still have passed its 0.1 dB check
+   once settled, and a wrong carrier amplitude would have gone unseen. Every enable table now
+   ends with the source, EN and PD. The post-processing checks the carrier within 3 % over the
+   last 0.1 us of each run, EN low and PD high over the first 0.1 us of each wake-up run, EN high
+   and PD low there in each reference run, and both awake at the end of every run.
+
 CMFB fault crashed the measurement
    With the CMFB polarity swapped, the common-mode loop latches and its gain stays under unity at
    every frequency, so the phase-margin code found no crossover and stopped. A loop that never

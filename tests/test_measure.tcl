@@ -318,22 +318,38 @@ check "standby current in uA" {dict get [post::standby . [dict create idd_standb
 
 # enable: OUT minus REF rises as 0.2 (1 - exp(-t / tau)) after 0.2 us in each wake-up table, PRE
 # is high from 0.3 us to pre_end, and INP and INN sit at their given levels. The reference tables
-# hold the settled 0.2 V and a VCMI of 0.7 V.
-proc enable_wake {folder name tau {pre_end 0.8e-6} {inp 0.7} {inn 0.7}} {
+# hold the settled 0.2 V and a VCMI of 0.7 V. Every table ends with the source, a 250 MHz sine
+# whose samples land on its peaks, and EN and PD, asleep until 0.2 us unless the run starts awake.
+proc stimulus {t millivolts awake {pd_end 0.0}} {
+    set source [expr {1e-3 * $millivolts * sin(1.5707963268e9 * $t)}]
+    set on [expr {$awake || $t >= 0.2e-6}]
+    set pd [expr {$on ? $pd_end : 1.8}]
+    return [format " %.9e %.9e %.9e %.9e %.9e %.9e" $t $source $t [expr {$on ? 1.8 : 0.0}] $t $pd]
+}
+proc enable_wake {folder name tau {pre_end 0.8e-6} {inp 0.7} {inn 0.7} {millivolts {}} {awake 0}} {
+    if {$millivolts eq ""} {
+        regexp {(\d+)\.txt$} $name -> millivolts
+    }
+    set coupled [string match enable_ac* $name]
     set lines {}
     for {set index 0} {$index <= 4200} {incr index} {
         set t [expr {$index * 1e-9}]
         set v [expr {$t < 0.2e-6 ? 0.0 : 0.2 * (1 - exp(-($t - 0.2e-6) / $tau))}]
         set pre [expr {$t > 0.3e-6 && $t < $pre_end ? 1.8 : 0.0}]
-        lappend lines [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" $t $v $t $inp $t $inn $t $pre]
+        set line [format "%.9e %.9e" $t $v]
+        if {$coupled} {
+            append line [format " %.9e %.9e %.9e %.9e %.9e %.9e" $t $inp $t $inn $t $pre]
+        }
+        lappend lines "$line[stimulus $t $millivolts $awake]"
     }
     write $folder $name [join $lines \n]
 }
-proc enable_ref {folder name {late 0.2}} {
+proc enable_ref {folder name {late 0.2} {awake 1}} {
+    regexp {(\d+)\.txt$} $name -> millivolts
     set lines {}
     for {set index 0} {$index <= 2000} {incr index} {
         set t [expr {$index * 1e-9}]
-        lappend lines [format "%.9e %.9e %.9e %.9e" $t [expr {$t < 1.7e-6 ? 0.2 : $late}] $t 0.7]
+        lappend lines "[format "%.9e %.9e %.9e %.9e" $t [expr {$t < 1.7e-6 ? 0.2 : $late}] $t 0.7][stimulus $t $millivolts $awake]"
     }
     write $folder $name [join $lines \n]
 }
@@ -359,7 +375,7 @@ set lines {}
 for {set index 0} {$index <= 4200} {incr index} {
     set t [expr {$index * 1e-9}]
     set v [expr {$t < 0.2e-6 ? 0.0 : 0.24 * (1 - exp(-($t - 0.2e-6) / 50e-9))}]
-    lappend lines [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" $t $v $t 0.7 $t 0.7 $t [expr {$t > 0.3e-6 && $t < 0.8e-6 ? 1.8 : 0.0}]]
+    lappend lines "[format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" $t $v $t 0.7 $t 0.7 $t [expr {$t > 0.3e-6 && $t < 0.8e-6 ? 1.8 : 0.0}]][stimulus $t 100 0]"
 }
 write $folder enable_ac100.txt [join $lines \n]
 check "enable AC run above the reference is a lower bound" {dict get [post::enable $folder {}] settle_ac_us} 4.0 1e-6
@@ -382,7 +398,7 @@ for {set index 0} {$index <= 4200} {incr index} {
     set t [expr {$index * 1e-9}]
     set v [expr {$t < 0.2e-6 ? 0.0 : 0.2 * (1 - exp(-($t - 0.2e-6) / 50e-9))}]
     set side [expr {$t < 0.81e-6 ? 0.68 : 0.7}]
-    lappend lines [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" $t $v $t $side $t $side $t [expr {$t > 0.3e-6 && $t < 0.8e-6 ? 1.8 : 0.0}]]
+    lappend lines "[format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" $t $v $t $side $t $side $t [expr {$t > 0.3e-6 && $t < 0.8e-6 ? 1.8 : 0.0}]][stimulus $t 100 0]"
 }
 write $folder enable_ac100.txt [join $lines \n]
 check "enable precharge at the end of PRE" {dict get [post::enable $folder {}] precharge_mv} 20.0 1e-6
@@ -403,6 +419,31 @@ fails "enable with PRE still high at the end fails" {post::enable $folder {}} "n
 set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
 enable_wake $folder enable_ac20.txt 50e-9 0.2e-6
 fails "enable with PRE never high fails" {post::enable $folder {}} "PRE never rose*"
+
+# stimulus: each run's carrier, and whether it wakes from power-down or starts awake
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+enable_ref $folder enable_ref100.txt 0.2 0
+fails "enable with a reference that wakes up fails" {post::enable $folder {}} "enable_ref100.txt: EN starts at 0.000 V"
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+enable_wake $folder enable_ac160.txt 50e-9 0.8e-6 0.7 0.7 80
+fails "enable with a halved carrier fails" {post::enable $folder {}} "enable_ac160.txt: the carrier is 80.0 mV, not 160 mV"
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+enable_wake $folder enable_20.txt 50e-9 0.8e-6 0.7 0.7 24
+fails "enable with a carrier 20 % high fails" {post::enable $folder {}} "enable_20.txt: the carrier is 24.0 mV, not 20 mV"
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+enable_wake $folder enable_100.txt 50e-9 0.8e-6 0.7 0.7 100 1
+fails "enable with a wake-up run that starts awake fails" {post::enable $folder {}} "enable_100.txt: EN starts at 1.800 V"
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+set lines {}
+for {set index 0} {$index <= 4200} {incr index} {
+    set t [expr {$index * 1e-9}]
+    lappend lines "[format "%.9e %.9e" $t [expr {$t < 0.2e-6 ? 0.0 : 0.2}]][stimulus $t 20 0 1.8]"
+}
+write $folder enable_20.txt [join $lines \n]
+fails "enable with PD still high at the end fails" {post::enable $folder {}} "enable_20.txt: PD ends at 1.800 V"
+set folder [enable_case {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9}]
+table $folder enable_160.txt {0 1e-6 2e-6} {0.2 0.2 0.2}
+fails "enable without stimulus columns fails" {post::enable $folder {}} "enable_160.txt has no source, EN and PD columns"
 
 # loops: a Tian table pair gives pm_NAME_deg; a run with neither tables nor kicks fails
 fails "loops with nothing to judge fails" {post::loops [scratch] {}} "no Tian probe tables*"
