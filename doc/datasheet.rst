@@ -96,8 +96,7 @@ amplitude, with 2 pF on OUT and on REF. Min and max are taken over the four corn
 27 C), ss (1.62 V, 125 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff (1.98 V, -40 C, resistors and capacitors low). Typ is tt. The table is
 generated from the sign-off run that its first line names, and the README's results table holds
-every row of that run with its status. The rows at 1.98 V and 125 C came later and are under Open
-rows, and the wake-up through coupling capacitors changed after it (see Input coupling).
+every row of that run with its status. The rows at 1.98 V are under Open rows.
 
 .. include:: key_parameters.rst
 
