@@ -154,10 +154,9 @@ mismatch, REF tracks OUT's idle level within 2 mV at every corner (zero_level). 
 moves that zero level by several millivolts: over 20 mismatch samples at tt, OUT minus REF with no
 carrier ranged from -7.3 to +17.1 mV, 7.1 mV at one sigma (sign-off sim of flat at tt with 20
 samples, OTA extracted and the other blocks schematic, on commit daa5248), so a threshold needs
-that margin. Both pins are high impedance behind
-a 6.5 kOhm filter, so a sampling input must settle its charge against 2 pF per pin, and a DC load
-below 10 MOhm pulls the level down. Both pins are at VSS in standby and power-down, so a comparator
-across them reads no envelope there.
+that margin. Both pins are high impedance behind a 6.5 kOhm filter, so a sampling input must settle
+its charge against 2 pF per pin, and a DC load below 10 MOhm pulls the level down. Both pins are at
+VSS in standby and power-down, so a comparator across them reads no envelope there.
 
 The detector holds the peak, and the store is discharged by a constant current, so a falling
 envelope is followed at a fixed slew (the fall row). After a carrier of 1 V, far past full scale,
@@ -166,14 +165,14 @@ OUT is back within 5 mV of REF in under 2 us.
 Input coupling
 --------------
 
-The input can be floating, transformer-coupled or capacitor-coupled. With coupling capacitors,
-the largest allowed is 100 pF a side, the value for which the precharge and enable rows hold.
-The precharge buffer is sized for 100 pF, and larger capacitors have not been simulated. With
-100 pF a side from discharged capacitors, the inputs end the precharge 0.8 mV from VCMI at tt and
-up to 35 mV at ss, and the rest settles through the 20 kOhm bias resistors within the 2 us
-wake-up (enable bench with the OTA extracted and the other blocks schematic, signoff sim at the
-four corners and at 1.98 V with 125 C on commit eb5b524: 0.98 us at tt, 1.35 us at ss, the slowest of the four corners, and 1.71 us at tt with
-1.98 V and 125 C, where the gain is lost, see Open rows).
+The input can be floating, transformer-coupled or capacitor-coupled. With coupling capacitors, the
+largest allowed is 100 pF a side, the value for which the precharge and enable rows hold. The
+precharge buffer is sized for 100 pF, and larger capacitors have not been simulated. With 100 pF a
+side from discharged capacitors, the inputs end the precharge 0.8 mV from VCMI at tt and up to 35
+mV at ss, and the rest settles through the 20 kOhm bias resistors within the 2 us wake-up (enable
+bench with the OTA extracted and the other blocks schematic, signoff sim at the four corners and at
+1.98 V with 125 C on commit eb5b524: 0.98 us at tt, 1.35 us at ss, the slowest of the four corners,
+and 1.71 us at tt with 1.98 V and 125 C, where the gain is lost, see Open rows).
 When DC-coupled, the source's common mode must stay within the input common-mode range of the
 integration figures, since the 20 kOhm bias resistors then pull against the source.
 
