@@ -64,7 +64,9 @@ Pins
 The usual wake-up takes PD low and EN high together. The output is within 1 dB of its final value
 within 2 us of that edge at every corner, also with 100 pF coupling capacitors a side that start
 discharged. This holds after EN has been low, or PD high, for at least 1 us, as in the modes
-bench; shorter pulses were seen to take longer, and no bench of this release runs them. The
+bench. A pulse of 30 to 100 ns charges both stores during the restart, and the output then takes
+1.85 to 1.93 us at tt and 2.2 to 2.4 us at ss, while after 300 ns it takes 0.7 us (scratch ngspice
+with 100 mV at 100 MHz, OTA extracted and the other blocks schematic, on commit aec33e8). The
 supply current in each mode is in the integration figures below.
 
 Operation

@@ -171,6 +171,16 @@ Precharge buffer offset
 Peak detector
 -------------
 
+Stores overcharged by a short EN or PD pulse
+   With a 100 mV carrier at 100 MHz, EN low or PD high for only 30 to 100 ns left the output
+   outside 1 dB for 1.85 to 1.93 us at tt and 2.2 to 2.4 us at ss after the pulse, against 0.7 us
+   after 300 ns (scratch ngspice on commit aec33e8, OTA extracted). At ss the pulse pulls OUT and
+   REF to VSS, but the bias, VCMI and the OTA outputs collapse and restart, and the rectifier's
+   output node spikes during the restart (seen on IRECT and IREP). Both stores charge to about 0.85
+   V, and REF then needs until 2.5 us after the pulse to discharge at its fixed slew to 0.13 V.
+   There is no fix yet. Holding both stores at VSS until PRE ends is the first thing to try. The
+   datasheet asks for at least 1 us of EN low or PD high, and the case is open in signoff/pending.
+
 Return node of the sense resistor
    The resistor's return node carries the average rectified current, up to 160 uA. A diode there
    compressed the output, so the node is held by a flipped voltage follower whose gate comes from
